@@ -1,0 +1,26 @@
+* device under test with its supplies, reference current and mixer load
+xdut vcore vdd vss iref en code0 code1 code2 code3 code4 code5 lo_p lo_n outp outn gentle_tank
+
+* core rail through its 10 ohm source
+rsrc src vcore 10
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+iiref vdd iref 10u
+
+* mixer input
+cmix_p lo_p vss 100f
+cmix_n lo_n vss 100f
+
+* code and enable through kit buffers on their own rail, kept out of the power figure
+vlogic vlogic 0 {vdd}
+xdrv_en en_in vss vss vlogic vlogic en sky130_fd_sc_hd__buf_2
+xdrv0 code_in0 vss vss vlogic vlogic code0 sky130_fd_sc_hd__buf_2
+xdrv1 code_in1 vss vss vlogic vlogic code1 sky130_fd_sc_hd__buf_2
+xdrv2 code_in2 vss vss vlogic vlogic code2 sky130_fd_sc_hd__buf_2
+xdrv3 code_in3 vss vss vlogic vlogic code3 sky130_fd_sc_hd__buf_2
+xdrv4 code_in4 vss vss vlogic vlogic code4 sky130_fd_sc_hd__buf_2
+xdrv5 code_in5 vss vss vlogic vlogic code5 sky130_fd_sc_hd__buf_2
+
+* 1 mV differential kick, 7.5 uA for 0.1 ns into about 1.5 pF a side
+ikick outn outp pulse(0 7.5u {tkick} 10p 10p 0.1n 1)

@@ -1,0 +1,20 @@
+steady-state output, power and frequency of the whole circuit
+.include cells/gentle_tank.spice
+.include benches/common.spi
+.include benches/static_code.spi
+.param tkick=15n
+vsrc src 0 pwl(0 0 5n 0 15n {vcore})
+
+.control
+save v(lo_p) v(lo_n) v(outp) v(outn) v(src) v(vdd) i(vsrc) i(vvdd)
+tran 40p 1.2u 0 40p
+let ptot = -v(vdd)*i(vvdd) - v(src)*i(vsrc)
+let lo_p = v(lo_p)
+let lo_n = v(lo_n)
+let outp = v(outp)
+let outn = v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata lo.txt lo_p lo_n outp outn ptot
+.endc
+.end

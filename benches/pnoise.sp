@@ -1,0 +1,25 @@
+phase noise estimate from the tank noise and Q
+.include cells/gentle_tank.spice
+.include benches/common.spi
+.include benches/static_code.spi
+.param tkick=15n
+* dc value for the noise operating point, the ramp for the transient
+vsrc src 0 dc {vcore} pwl(0 0 5n 0 15n {vcore})
+
+* noise input: a current across the tank
+itest outn outp dc 0 ac 1
+
+.control
+save v(outp) v(outn)
+tran 40p 1.2u 0 40p
+let vdiff = v(outp)-v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata pnoise_tran.txt vdiff
+
+* operating point at the running rail, because devices are silent in transient
+noise v(outp,outn) itest lin 201 300meg 500meg
+setplot noise1
+wrdata pnoise_noise.txt inoise_spectrum
+.endc
+.end

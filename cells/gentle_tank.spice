@@ -1,0 +1,19 @@
+.subckt gentle_tank vcore vdd vss iref en code0 code1 code2 code3 code4 code5 lo_p lo_n outp outn
+* outp and outn are the tank nodes, brought out for analysis only
+xheader vcore ct en vss core_header
+xtank outp outn tank_ct tank
+xcore core_p core_n vrep code0 code1 code2 code3 code4 code5 vss xco_core
+xbuffer outp outn lo_p lo_n vcm tailp tailn vdd vss lo_buffer
+xbias iref en vrep vcm tailp tailn vdd vss lo_bias
+
+* met4/met5 strap resistance, kept after extraction
+rstrap_ct ct tank_ct 0.1
+rstrap_p core_p outp 0.2
+rstrap_n core_n outn 0.2
+
+* estimated wire loads, dropped once the core is extracted
+cwire_p outp vss 30f
+cwire_n outn vss 30f
+cwire_lop lo_p vss 10f
+cwire_lon lo_n vss 10f
+.ends gentle_tank
