@@ -10,16 +10,16 @@ vsrc src 0 dc {vcore} pwl(0 0 5n 0 15n {vcore})
 itest outn outp dc 0 ac 1
 
 .control
-save v(outp) v(outn)
-tran 40p 1.2u 0 40p
-let vdiff = v(outp)-v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata pnoise_tran.txt vdiff
-
 * operating point at the running rail, because devices are silent in transient
 noise v(outp,outn) itest lin 201 300meg 500meg
 setplot noise1
+set wr_singlescale
+set wr_vecnames
 wrdata pnoise_noise.txt inoise_spectrum
+
+save v(outp) v(outn)
+tran 40p 1.2u 0 40p
+let vdiff = v(outp)-v(outn)
+wrdata pnoise_tran.txt vdiff
 .endc
 .end

@@ -94,7 +94,7 @@ let vconf = vmin + 0.003
 alter vsrc dc = $&vconf
 tran 25p 600n
 let vdiff = v(outp)-v(outn)
-meas tran amp_early max vdiff from=20n to=80n
+meas tran amp_early max vdiff from=2n to=8n
 meas tran amp_late max vdiff from=540n to=600n
 let growth = amp_late/amp_early
 echo "growth = $&growth"

@@ -1,14 +1,14 @@
 .subckt trim_bank out code0 code1 code2 code3 code4 code5 vss
 * fixed part as a few large plates, edge term under 1%
-xcf1 out vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 mult=2 m=2
+xcf1 out vss sky130_fd_pr__cap_mim_m3_1 w=6.94 l=6.94 mult=2 m=2
 
-* binary branches of 1.8 x 1.8 um unit cells, about 6.4 fF effective each
-xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 mult=1 m=1
-xc1 out b1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 mult=2 m=2
-xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 mult=4 m=4
-xc3 out b3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 mult=8 m=8
-xc4 out b4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 mult=16 m=16
-xc5 out b5 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 mult=32 m=32
+* binary branches of 1.66 x 1.66 um unit cells, about 5.3 fF effective each
+xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 mult=1 m=1
+xc1 out b1 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 mult=2 m=2
+xc2 out b2 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 mult=4 m=4
+xc3 out b3 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 mult=8 m=8
+xc4 out b4 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 mult=16 m=16
+xc5 out b5 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 mult=32 m=32
 
 * switches scale with their bit: 1.5 um a unit keeps code 63 under 0.06 mS
 xs0 b0 code0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=1 m=1

@@ -1,12 +1,12 @@
 .subckt xco_pair outp outn vrep vss
-* native pair, L = 0.65 um in the bin above 0.6 um; 300 um as 30 fingers of 10 um
-* sets about 0.8 mS net negative conductance at 65 mV, ff_hot
+* native pair, L = 0.65 um in the bin above 0.6 um, 300 um as 30 fingers of 10 um
+* starts at 63 mV on the drains at ff_hot; a wider pair takes capacitance the bank's span needs
 xm1 outp gp vss vss sky130_fd_pr__nfet_03v3_nvt w=300 l=0.65 nf=30
 + ad=43.5 as=46.4 pd=8.7 ps=49
 xm2 outn gn vss vss sky130_fd_pr__nfet_03v3_nvt w=300 l=0.65 nf=30
 + ad=43.5 as=46.4 pd=8.7 ps=49
 
-* cross-coupling, 8 pF against about 0.5 pF of gate with its Miller part, for k near 0.9
+* cross-coupling, 8 pF against about 0.5 pF of gate and Miller load, k near 0.9
 * top plate on the gate so that the bottom plate sits on the drain
 xcc1 gp outn sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 xcc2 gn outp sky130_fd_pr__cap_mim_m3_1 w=63 l=63
@@ -23,6 +23,6 @@ xm3 vrep vg vss vss sky130_fd_pr__nfet_03v3_nvt w=60 l=0.65 nf=6
 xrd1 vrep vg vss sky130_fd_pr__res_high_po w=0.35 l=70
 xrd2 vg vss vss sky130_fd_pr__res_high_po w=0.35 l=35
 
-* holds vg against the gate resistors' noise and the drain swing
+* vg decoupling
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends xco_pair

@@ -1,18 +1,3 @@
-"""Steady-state figures of the LO output over the last window of a transient.
-
-  out_mvpk       mean half-cycle peak of lo_p - lo_n, mV
-  freq_mhz       from rising crossings of lo_p - lo_n
-  tank_mvpk      mean half-cycle peak of outp - outn, mV
-  imbalance_pct  100 |Ap - An| / ((Ap + An) / 2), Ap and An the single-ended
-                 AC amplitudes (half the per-cycle peak-to-peak, averaged)
-  power_mw       time average of the power column (W) over the whole cycles
-                 of the differential output inside the window, mW
-
-Usage:
-  python3 scripts/lo_figures.py --file F --diff-p lo_p --diff-n lo_n
-      --tank-p outp --tank-n outn --power ptot --window-ns 200
-"""
-
 import sys
 
 import numpy as np

@@ -1,22 +1,3 @@
-"""Phase-noise estimate of an LC oscillator from .noise and transient results.
-
-The noise file is a .noise result whose input is a current source across the
-differential tank, so its column is the equivalent noise current density
-i_n (A/sqrt(Hz)) versus frequency.  From the transient: f0 (rising
-crossings) and the differential peak amplitude V (half-cycle peaks) over the
-last window.  With i_n taken at f0 (log-log interpolation) and the tank
-impedance at offset df, |Z| = Rp f0 / (2 Q df):
-
-  L(df) = 10 log10(i_n^2 |Z|^2 / V^2)   dBc/Hz
-
-(half of the noise power is phase noise, referred to the carrier V^2/2).
-
-Usage:
-  python3 scripts/phase_noise.py --noise F --column inoise_spectrum --tran G
-      --tran-column vdiff --window-ns 200 --rp-ohm 4060 --q 7.7 --offset-hz 200e3
-Prints pn_<offset in kHz>k_dbc, f0_mhz, amp_mvpk, in_pa_rthz.
-"""
-
 import math
 import sys
 

@@ -1,18 +1,3 @@
-"""Start-up settling time of an oscillator from a transient wrdata file.
-
-Envelope = half-cycle peaks of the column.  Final amplitude = mean envelope
-over the last --final-ns of the record; the run fails if the envelope there
-spreads (max - min) by more than a quarter of --band-pct of the final value,
-or if there is no oscillation.  Settle time = time of the first envelope
-point after which every envelope point stays within +/- band of final,
-minus --t-step-ns.
-
-Usage:
-  python3 scripts/settle.py --file F --column vdiff --t-step-ns T0
-                            [--final-ns 200] [--band-pct 10]
-Prints settle_us and final_mvpk.
-"""
-
 import sys
 
 import numpy as np

@@ -1,20 +1,3 @@
-"""Trim-code sweep figures from one transient whose code steps in time.
-
-Code k runs from T0 + k*step to T0 + (k+1)*step; its frequency comes from
-the rising crossings in the last --window-ns of its step.  Code 0 is the
-highest frequency, the last code the lowest.
-
-  f0_mhz, f<last>_mhz  frequency of the first and last code
-  inband_mhz           frequency of the code nearest --target-mhz
-  inband_code          that code (the lower one on a tie)
-  step_max_mhz         max over k of |f[k] - f[k+1]|
-  step_min_mhz         min over k of f[k] - f[k+1] (negative if a step rises)
-
-Usage:
-  python3 scripts/trim_figures.py --file F --column vdiff --first-ns T0
-      --step-ns 80 --window-ns 50 --codes 64 [--target-mhz 403.5] [--csv OUT]
-"""
-
 import sys
 
 import numpy as np

@@ -1,15 +1,3 @@
-"""Waveform helpers for the measurement scripts run after ngspice benches.
-
-Input files are ngspice ``wrdata`` text written with ``set wr_singlescale``
-and ``set wr_vecnames``: one header line of names (the scale first, ``time``
-or ``frequency``), then rows of numbers.  Transient time steps are not
-uniform, so every measure here works on interpolated crossing times and
-time integrals, never on sample counts.
-
-Every input problem raises WaveError; ``run_cli`` turns it into a one-line
-message on stderr and a non-zero exit, and prints no figure.
-"""
-
 import argparse
 import sys
 from pathlib import Path

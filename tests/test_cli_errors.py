@@ -1,6 +1,3 @@
-"""Every measurement CLI must exit non-zero, print nothing on stdout and one
-line on stderr for a bad input; the unmodified input must pass."""
-
 import math
 import subprocess
 import sys

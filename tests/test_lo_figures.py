@@ -1,6 +1,3 @@
-"""Tests of scripts/lo_figures.py on a synthetic steady LO output whose
-time steps are denser on one part of each cycle (as ngspice does near edges)."""
-
 import math
 import re
 import subprocess

@@ -1,6 +1,3 @@
-"""Tests of scripts/phase_noise.py against the Leeson-form estimate computed
-by hand with the math module."""
-
 import math
 import re
 import subprocess

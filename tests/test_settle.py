@@ -1,6 +1,3 @@
-"""Tests of scripts/settle.py: a 403 MHz sine whose envelope rises as
-A (1 - exp(-(t - T0) / tau)), sampled with non-uniform steps."""
-
 import math
 import re
 import subprocess

@@ -1,7 +1,3 @@
-"""Tests of scripts/trim_figures.py on a phase-continuous, code-stepped chirp
-with known per-code frequencies, non-uniform time steps, and a wrong
-frequency in the first part of every step (so only the last window is right)."""
-
 import math
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Unit tests of scripts/wavetools.py on synthetic, non-uniformly sampled data."""
-
 import math
 import sys
 from pathlib import Path
