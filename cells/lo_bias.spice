@@ -3,7 +3,7 @@
 xmi1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* nmos reference, self-biased low-voltage cascode
+* nmos reference, low-voltage cascode biased by a resistor in the reference path
 * about 15k puts the cascode gate 0.15 V above nb, so the mirror sits at Vds 0.12 to 0.14 V
 xrr iref nb vss sky130_fd_pr__res_high_po w=0.35 l=15
 xmr2 nb iref xr vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -19,7 +19,7 @@ xmtn1 xtn nb vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=30 ad=21.75 as=23.2 
 xmq2 pa iref xq vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmq1 xq nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* pmos reference, self-biased cascode; about 40k sets pa 0.2 V below pb
+* pmos reference, resistor-biased cascode; about 40k sets pa 0.2 V below pb
 xrp pb pa vss sky130_fd_pr__res_high_po w=0.35 l=40
 xmp2 pb pa yp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp1 yp pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
