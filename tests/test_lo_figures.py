@@ -1,46 +1,22 @@
+import functools
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+import waves
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "lo_figures.py"
+grid = functools.partial(waves.grid, seed=3)
+write = waves.write
+run = functools.partial(waves.run, SCRIPT)
 sys.path.insert(0, str(SCRIPT.parent))
 from lo_figures import ac_amplitude  # noqa: E402
 
 F = 403.2e6
 W = 2 * math.pi * F
 P0 = 1.1e-3
-
-
-def grid(t_end, lo, hi, seed=3):
-    """Random steps, then warped so the sample density varies with the phase at F."""
-    rng = np.random.default_rng(seed)
-    u = np.concatenate([[0.0], np.cumsum(rng.uniform(lo, hi, int(t_end / lo) + 10))])
-    u = np.append(u[u < t_end], t_end)
-    return u + 0.6 * np.sin(W * u) / W
-
-
-def write(path, cols):
-    names = list(cols)
-    with open(path, "w") as fh:
-        fh.write(" " + " ".join(f"{n:<16}" for n in names) + "\n")
-        np.savetxt(fh, np.column_stack([cols[n] for n in names]), fmt="%.12e")
-    return path
-
-
-def run(*args):
-    r = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                       capture_output=True, text=True)
-    figs = {}
-    for line in r.stdout.splitlines():
-        m = re.fullmatch(r"(\w+) = (-?\d+(?:\.\d+)?)", line)
-        assert m, f"bad output line {line!r}"
-        figs[m[1]] = float(m[2])
-    return r, figs
 
 
 def lo_case(tmp_path, ap, an, t_end=700e-9, sign=1):

@@ -1,40 +1,17 @@
+import functools
 import math
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+import waves
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "phase_noise.py"
+grid = functools.partial(waves.grid, seed=5)
+write = waves.write
+run = functools.partial(waves.run, SCRIPT)
 F, AMP = 403.2e6, 0.25
 RP, Q = 4060.0, 7.7
-
-
-def grid(t_end, lo, hi, seed=5):
-    rng = np.random.default_rng(seed)
-    t = np.concatenate([[0.0], np.cumsum(rng.uniform(lo, hi, int(t_end / lo) + 10))])
-    return np.append(t[t < t_end], t_end)
-
-
-def write(path, cols):
-    names = list(cols)
-    with open(path, "w") as fh:
-        fh.write(" " + " ".join(f"{n:<16}" for n in names) + "\n")
-        np.savetxt(fh, np.column_stack([cols[n] for n in names]), fmt="%.12e")
-    return path
-
-
-def run(*args):
-    r = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                       capture_output=True, text=True)
-    figs = {}
-    for line in r.stdout.splitlines():
-        m = re.fullmatch(r"(\w+) = (-?\d+(?:\.\d+)?)", line)
-        assert m, f"bad output line {line!r}"
-        figs[m[1]] = float(m[2])
-    return r, figs
 
 
 def density(f):

@@ -1,43 +1,20 @@
+import functools
 import math
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+import waves
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "trim_figures.py"
+grid = functools.partial(waves.grid, seed=4)
+write = waves.write
+run = functools.partial(waves.run, SCRIPT)
 T0, STEP, WIN, CODES = 30e-9, 20e-9, 12e-9, 64
 # a 12 ns window holds only ~5 cycles; linear crossing interpolation on
 # 10-40 ps steps leaves up to ~2 kHz of error, far below the 0.1 MHz
 # differences the tests must resolve
 TOL = 5e-3
-
-
-def grid(t_end, lo, hi, seed=4):
-    rng = np.random.default_rng(seed)
-    t = np.concatenate([[0.0], np.cumsum(rng.uniform(lo, hi, int(t_end / lo) + 10))])
-    return np.append(t[t < t_end], t_end)
-
-
-def write(path, cols):
-    names = list(cols)
-    with open(path, "w") as fh:
-        fh.write(" " + " ".join(f"{n:<16}" for n in names) + "\n")
-        np.savetxt(fh, np.column_stack([cols[n] for n in names]), fmt="%.12e")
-    return path
-
-
-def run(*args):
-    r = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                       capture_output=True, text=True)
-    figs = {}
-    for line in r.stdout.splitlines():
-        m = re.fullmatch(r"(\w+) = (-?\d+(?:\.\d+)?)", line)
-        assert m, f"bad output line {line!r}"
-        figs[m[1]] = float(m[2])
-    return r, figs
 
 
 def code_freqs(big, rise):

@@ -1,30 +1,18 @@
+import functools
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+import waves
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import wavetools as wt  # noqa: E402
+grid = functools.partial(waves.grid, seed=1)
+write = waves.write
 
 F = 403e6
-
-
-def grid(t_end, lo, hi, seed=1):
-    """Non-uniform time grid from 0 to t_end with random steps in [lo, hi]."""
-    rng = np.random.default_rng(seed)
-    dt = rng.uniform(lo, hi, int(t_end / lo) + 10)
-    t = np.concatenate([[0.0], np.cumsum(dt)])
-    return np.append(t[t < t_end], t_end)
-
-
-def write(path, cols):
-    names = list(cols)
-    with open(path, "w") as fh:
-        fh.write(" " + " ".join(f"{n:<16}" for n in names) + "\n")
-        np.savetxt(fh, np.column_stack([cols[n] for n in names]), fmt="%.12e")
-    return path
 
 
 def test_read_columns_and_scale(tmp_path):

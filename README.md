@@ -18,7 +18,28 @@ gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a m
 
 ## Results
 
-RESULTS_TABLE
+All figures are from `signoff run signoff/gentle_tank.toml` at revision 55b9b33 (the run of `make test` that `.ci/run` makes), on the schematic netlists. Worst corner of tt, ss_cold and ff_hot unless a corner is named. The datasheet (`doc/datasheet.md`) gives every corner.
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| Minimum start-up supply | at most 75 mV | 69.8 mV | ff_hot, code 63 | schematic |
+| Sigma of the minimum supply | at most 4 mV | 0.11 mV | tt, code 32, 30 samples | schematic |
+| Start-up to 10 % of final | at most 1 us | 0.554 us | ss_cold, code 0 | schematic |
+| In-band frequency at 150 mV | 402 to 405 MHz | 403.26 to 403.86 MHz | all corners | schematic |
+| Frequency at code 0 | at least 424 MHz | 428.4 MHz | tt | schematic |
+| Frequency at code 63 | at most 382 MHz | 378.1 MHz | tt | schematic |
+| Largest trim step | at most 1.5 MHz | 1.34 MHz | ss_cold | schematic |
+| Smallest trim fall | at least 0 MHz | 0.55 MHz | ff_hot | schematic |
+| Buffer output at 150 mV | at least 200 mV | 669 mV | ff_hot, code 0 | schematic |
+| Whole circuit at 100 mV, code 32 | at least 200 mV | 604 mV | tt | schematic |
+| Whole circuit at 100 mV, codes 0 and 63 | at least 200 mV | 504 mV | ff_hot, code 0 | schematic |
+| Total power | at most 1.3 mW | 0.643 mW | tt, code 32 | schematic |
+| Model frequency against transistors | at most 1 % | not built | | pending |
+| Control logic rows | | not built | | pending |
+| Phase noise at 200 kHz (stretch) | -100 dBc/Hz | -102.6 dBc/Hz, estimate | tt, 200 mV | schematic |
+| Output imbalance under mismatch (stretch) | 2 % | 1.22 % | tt, 30 samples | schematic |
+
+The layout is not drawn yet, so no figure comes from an extracted netlist, and the verdict is SIGNOFF OPEN with the rows of `signoff/pending` open.
 
 ## Commands
 
