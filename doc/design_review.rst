@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began. The reviewers worked concrete cases through it by hand from the kit's model cards. A second set of cases was raised later from the plan and the specification. Each case that held is listed below with the run that now covers it. The figures are schematic figures from ``signoff sim`` runs of the named bench, except R1, which comes from ``make device-op``.
+The plan was reviewed against the specification before design work began. The reviewers worked concrete cases through it by hand from the kit's model cards. A second set of cases was raised later from the plan and the specification. Each case that held is listed below with the run that now covers it. The figures are schematic figures from the ``signoff run`` of revision 55b9b33 (the vmin, trim and startup benches), except R1, which comes from ``make device-op``.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed against the specification before design work began. The re
      - A pair sized at tt misses ss_cold at code 63.
      - serious
      - Sized at ff_hot and ss_cold, code 63.
-     - vdd_min at ss_cold, code 63 (48.5 mV)
+     - vdd_min at ss_cold, code 63 (48.4 mV)
    * - S1
      - A diode-connected replica carries no current at 0 V, so any replica current lifts vg at ff_hot and the start rises above 80 mV.
      - serious

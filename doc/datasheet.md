@@ -8,7 +8,7 @@ The pair starts where its net negative conductance first exceeds the tank, switc
 
 Each drain carries a trim bank of two fixed 6.94 um MIM plates and six binary-weighted branches of 1.66 um unit MIM cells, each branch switched to vss by nfet_01v8 devices of 1.5 um a unit. Code 0 is the highest frequency and code 63 the lowest.
 
-The tank drives an AC-coupled nfet_01v8 differential pair on the 1.8 V rail through 590 fF coupling capacitors, with split 150 uA tails, a 150 Ohm degeneration resistor between the sources and 2.8 kOhm res_high_po loads. lo_bias derives the tails from the 10 uA reference through cascoded nMOS mirrors, the replica feed through a cascoded pMOS mirror and the buffer input common mode (1.07 to 1.09 V) from a divider. With en low the header opens, the mirrors are off and vrep and vcm are pulled to vss.
+The tank drives an AC-coupled nfet_01v8 differential pair on the 1.8 V rail through 590 fF coupling capacitors, with split 150 uA tails, a 150 Ohm degeneration resistor between the sources and 2.8 kOhm res_high_po loads. lo_bias derives the tails from the 10 uA reference through cascoded nMOS mirrors, the replica feed through a cascoded pMOS mirror and the buffer input common mode from a divider (1.07 to 1.09 V in block runs of lo_bias made while sizing it, which are not part of CI). With en low the header opens, the mirrors are off and vrep and vcm are pulled to vss.
 
 ## Ports
 
@@ -64,7 +64,7 @@ Power is the mean of the vdd and core source powers, including the 10 uA referen
 
 - The open branches of the trim bank float at DC. Pull-up and pull-down devices were tried and rejected, because at 403 MHz their resistance is comparable with a small branch's reactance (see the design failures).
 - A code change disturbs the pair's gate bias, and the frequency settles within about 0.2 us. Codes should be changed while the LO is not in use.
-- The buffer tails are 150 uA a side, not the 250 uA of the plan, because more current gave no more gain into the 100 fF load. The tail cascode has 0.23 V at ss_cold, below the plan's 0.35 V, and stays within 1 % of its current down to 0.2 V.
+- The buffer tails are 150 uA a side, not the 250 uA of the plan, because more current gave no more gain into the 100 fF load. The tail cascode has 0.23 V at ss_cold, below the plan's 0.35 V, and in block runs made while sizing it (not part of CI) stayed within 1 % of its current down to 0.2 V.
 - The pair's drain capacitance is about 1.0 pF a side, against 0.45 pF in the plan, so the fixed part of the bank is small.
 
 ## Not built yet

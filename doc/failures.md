@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that was kept.
+Each entry is a failure met while designing, with its cause and the fix that was kept. The figures of each entry come from `signoff sim` runs of the vmin, startup or trim bench at the time, on the schematic. The figures of the kept design are those of the datasheet.
 
 ## Pair capacitance twice its budget
 
