@@ -24,9 +24,9 @@ xrp pb pa vss sky130_fd_pr__res_high_po w=0.35 l=40
 xmp2 pb pa yp vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmp1 yp pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* replica feed, 4 x 5 uA, flat within 0.2% from 0.1 to 0.3 V
-xmo2 vrep pa yo vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xmo1 yo pb vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+* replica feed, 6 x 5 uA; the replica's divider takes up to 9 uA of it at ss_cold
+xmo2 vrep pa yo vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.32
+xmo1 yo pb vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=6 ad=13.92 as=18.56 pd=97.74 ps=130.32
 
 * buffer common mode, about 5 uA
 * vcm = 0.3 vdd + 0.7 Vd; the diode is highest at ss_cold where vdd is lowest,

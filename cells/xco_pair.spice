@@ -8,20 +8,25 @@ xm2 outn gn vss vss sky130_fd_pr__nfet_03v3_nvt w=300 l=0.65 nf=30
 
 * cross-coupling, 8 pF against about 0.5 pF of gate and Miller load, k near 0.9
 * top plate on the gate so that the bottom plate sits on the drain
-xcc1 gp outn sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-xcc2 gn outp sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* nine 21 um plates each, because the generator stops at 30 um
+xcc1 gp outn sky130_fd_pr__cap_mim_m3_1 w=21 l=21 mult=9 m=9
+xcc2 gn outp sky130_fd_pr__cap_mim_m3_1 w=21 l=21 mult=9 m=9
 
-* gate bias, about 25k: Rg Cc near 0.2 us so the gates recover fast from the rail step
-xrg1 gp vg vss sky130_fd_pr__res_high_po w=0.35 l=25
-xrg2 gn vg vss sky130_fd_pr__res_high_po w=0.35 l=25
+* gate bias, about 10k: a rail step lifts both gates through cc, and Rg Cc of 80 ns
+* lets them back within 0.1% of the final frequency in well under 1 us
+xrg1 gp vg vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrg2 gn vg vss sky130_fd_pr__res_high_po w=0.35 l=10
 
-* replica at a fifth of the pair's width, fed 20 uA from lo_bias
-* 0.33 uA/um puts vg near 0 at ff_hot, where any positive gate bias costs start-up
+* replica at a fifth of the pair's width, fed 30 uA from lo_bias
+* about 0.45 uA/um puts vg near 9 mV at ff_hot, where any positive gate bias costs start-up
 * the divider keeps its drain at three times vg, so it stays saturated as vg rises
 xm3 vrep vg vss vss sky130_fd_pr__nfet_03v3_nvt w=60 l=0.65 nf=6
 + ad=8.7 as=11.6 pd=1.74 ps=22
-xrd1 vrep vg vss sky130_fd_pr__res_high_po w=0.35 l=70
-xrd2 vg vss vss sky130_fd_pr__res_high_po w=0.35 l=35
+
+* divider about 7k over 3.5k, so vg sits near 2k and drains the charge that a rail
+* step puts on the gates
+xrd1 vrep vg vss sky130_fd_pr__res_high_po w=0.35 l=7
+xrd2 vg vss vss sky130_fd_pr__res_high_po w=0.35 l=3.5
 
 * vg decoupling
 xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
