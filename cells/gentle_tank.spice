@@ -11,9 +11,7 @@ rstrap_ct ct tank_ct 0.1
 rstrap_p core_p outp 0.2
 rstrap_n core_n outn 0.2
 
-* estimated wire loads, dropped once the core is extracted
-cwire_p outp vss 30f
-cwire_n outn vss 30f
+* estimated wire loads of the buffer outputs; the core's own come from its extraction
 cwire_lop lo_p vss 10f
 cwire_lon lo_n vss 10f
 .ends gentle_tank

@@ -25,3 +25,11 @@ The stepped-code transient at 80 ns per code gave steps from -0.9 to +2 MHz. A c
 ## Coincident code edges stall the transient
 
 At 200 ns per code, the falling edge of one code bit and the rising edge of the next fell within rounding of each other at 12.8 us, and ngspice stopped with a time step of 5e-23 s. The bits are now skewed by 10 ps each.
+
+## Frequency settling slow after a rail step
+
+With 25 kOhm gate resistors and a 70k over 35k replica divider, the frequency at code 32 was still 0.25% low (tt) and 0.17% low (ss_cold) 2 us after the rail step, and settled only after about 3 us (6 us records from the start-up bench's circuit, schematic). The step lifts both gates through the coupling capacitors by about 0.9 of the rail. The extra gate charge pulls the replica's drain down into triode, so the replica's loop stops holding vg and the charge drains only through the passive divider, about 16 pF behind 36 kOhm. The gate resistors were cut to about 10 kOhm and the divider to about 7k over 3.5k, so the gates recover with about 80 ns through a vg of about 2 kOhm, and the frequency is within 0.1% about 0.5 us after the step at ss_cold. The divider now takes up to 9 uA at ss_cold, so the replica feed was raised from 20 to 30 uA.
+
+## Band missed at ss devices with capacitors low
+
+With the faster divider alone on a 20 uA feed, vg at ss_cold fell from 46 to 35 mV. The pair then ran at a lower inversion level with less capacitance, and code 63 at ss devices with capacitors low came out at 409.2 MHz, above the band (settled 1.5 us records, schematic). Raising the replica feed to 30 uA restored vg to about 48 mV at ss_cold and brought code 63 there to 403.2 MHz, at the cost of vg rising from 5.7 to about 9 mV at ff_hot and the minimum supply there from 69.8 to 70.8 mV.
