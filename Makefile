@@ -1,19 +1,33 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 DEVICE_CORNERS := tt:tt:27 ss_cold:ss:0 ff_hot:ff:70
 
-.PHONY: all test unit signoff sim device-op crossings clean
+.PHONY: all test unit layout layout-png signoff sim device-op crossings trim-check trim-mismatch clean
 
 all: test
 
-# unit tests of the measurement scripts, then every configuration
-test: unit signoff
+# unit tests of the measurement scripts, the drawn core, then every configuration
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# xco_core drawn by Magic into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/xco_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/xco_core.tcl > draw.log 2>&1 </dev/null
+	@test -s build/layout/xco_core.gds || { echo "layout: no GDS written, see build/layout/draw.log"; exit 1; }
+	@grep 'strap:\|xco_core:' build/layout/draw.log
+
+# picture of the drawn core for the datasheet
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py --gds build/layout/xco_core.gds --cell xco_core --out doc/layout.png
 
 signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
@@ -37,6 +51,19 @@ device-op:
 	  grep -q '^l_um=' build/device_op/$$corner.log || { echo "device-op: no result at $$corner"; exit 1; }; \
 	  grep '^l_um=' build/device_op/$$corner.log | sed "s/^/corner=$$corner /"; \
 	done
+
+# runs longer than CI, each recorded in doc/
+# trim bench against settled single-code records, lo and pnoise against 4.2 us records
+trim-check:
+	$(PYTHON) scripts/trim_check.py
+
+# vmin, trim and lo at the crossings of the specification's ranges
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+# trim bench under fixed-seed mismatch at typical
+trim-mismatch:
+	$(PYTHON) scripts/trim_mismatch.py
 
 clean:
 	rm -rf build

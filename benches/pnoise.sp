@@ -18,7 +18,7 @@ set wr_vecnames
 wrdata pnoise_noise.txt inoise_spectrum
 
 save v(outp) v(outn)
-tran 40p 1.2u 0 40p
+tran 40p 1.6u 0 40p
 let vdiff = v(outp)-v(outn)
 wrdata pnoise_tran.txt vdiff
 .endc

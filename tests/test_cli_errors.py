@@ -56,6 +56,8 @@ def command(name, tran, noise):
     return {
         "settle": ["settle.py", "--file", tran, "--column", "vdiff", "--t-step-ns", 0,
                    "--final-ns", 200],
+        "fsettle": ["freq_settle.py", "--file", tran, "--column", "vdiff", "--t-step-ns", 0,
+                    "--final-ns", 200, "--window-ns", 25],
         "lo": ["lo_figures.py", "--file", tran, "--diff-p", "lo_p", "--diff-n", "lo_n",
                "--tank-p", "outp", "--tank-n", "outn", "--power", "ptot",
                "--window-ns", 200],
@@ -78,7 +80,7 @@ def base(tmp_path_factory):
     return d, tran_lines(), noise_lines()
 
 
-NAMES = ["settle", "lo", "trim", "pn"]
+NAMES = ["settle", "fsettle", "lo", "trim", "pn"]
 
 
 def put(path, lines):

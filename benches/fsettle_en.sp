@@ -1,0 +1,22 @@
+frequency settling after en rises, core rail present
+.include cells/gentle_tank.spice
+.include benches/common.spi
+.include benches/static_code.spi
+.param ten=5n
+.param tkick={ten+10n}
+vsrc src 0 {vcore}
+
+* en held low from a 10 ohm source, which overrides the 1k pull-up of the
+* static enable, then raised with a 100 ps edge into the kit buffer
+ven_step en_step 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+ren_step en_step en_in 10
+
+.control
+save v(outp) v(outn)
+tran 40p 3u 0 40p
+let vdiff = v(outp)-v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata fsettle_en.txt vdiff
+.endc
+.end
