@@ -54,15 +54,15 @@ device-op:
 
 # runs longer than CI, each recorded in doc/
 # trim bench against settled single-code records, lo and pnoise against 4.2 us records
-trim-check:
+trim-check: layout
 	$(PYTHON) scripts/trim_check.py
 
 # vmin, trim and lo at the crossings of the specification's ranges
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py
 
 # trim bench under fixed-seed mismatch at typical
-trim-mismatch:
+trim-mismatch: layout
 	$(PYTHON) scripts/trim_mismatch.py
 
 clean:

@@ -1,6 +1,6 @@
 proc trim_bank_draw {} {
     # fixed plates, retuned after the whole core is extracted
-    set fixed_side 6.0
+    set fixed_side 4.95
     set fixed_count 1
 
     set unit_side 1.66
@@ -8,16 +8,17 @@ proc trim_bank_draw {} {
     set switch_length 0.15
     set strap_width 2.0
 
-    # unit array from the switches up (-1 is an empty site)
+    # unit array from the switches up (-1 is an empty site); the small bits
+    # sit next to the switches, and bits 3 to 5 share the centroid of row 4
     set floorplan {
-        {5 5 5 5 5 5 5 5}
+        {0 1 1 2 2 2 2 -1}
         {4 4 4 4 4 4 4 4}
+        {5 5 5 5 5 5 5 5}
         {5 5 5 5 5 5 5 5}
         {3 3 3 3 3 3 3 3}
-        {2 1 2 0 -1 2 1 2}
+        {5 5 5 5 5 5 5 5}
         {5 5 5 5 5 5 5 5}
         {4 4 4 4 4 4 4 4}
-        {5 5 5 5 5 5 5 5}
     }
 
     # binary weights
@@ -113,7 +114,8 @@ proc trim_bank_draw {} {
     set unit_width [expr {$unit_m3_x1 - $unit_m3_x0}]
     set unit_height [expr {$unit_m3_y1 - $unit_m3_y0}]
     set column_pitch [expr {$unit_width + 1.2}]
-    set row_pitch [expr {$unit_height + 1.2}]
+    set row_gap 3.0
+    set row_pitch [expr {$unit_height + $row_gap}]
     set columns [llength [lindex $floorplan 0]]
     set rows [llength $floorplan]
 
@@ -123,7 +125,7 @@ proc trim_bank_draw {} {
     set array_y [expr {$switch_y + 2.2}]
     set array_x [expr {0.5 - $unit_m3_x0}]
     set array_right [expr {$array_x + ($columns - 1) * $column_pitch + $unit_m3_x1}]
-    set array_top [expr {$array_y + $rows * $row_pitch - 1.2}]
+    set array_top [expr {$array_y + $rows * $row_pitch - $row_gap}]
     for {set row 0} {$row < $rows} {incr row} {
         lappend row_y [expr {$array_y - $unit_m3_y0 + $row * $row_pitch}]
     }
@@ -140,15 +142,12 @@ proc trim_bank_draw {} {
     set strip_x0 [expr {$strip_center - 0.2}]
     set strip_x1 [expr {$strip_center + 0.2}]
 
-    # bit line windows under the array, clear of the via stacks and of the
-    # top plate strips, to keep b_k from coupling to out
+    # bit line windows in the gaps between columns, clear of the plates of
+    # other bits, of the via stacks and of the top plate strips
     set line_windows {}
-    foreach x $column_x {
-        set low [expr {$x + $strip_x1 + 0.25}]
-        set high [expr {$x + $stack_pad_x0 - 0.29}]
-        if {$high > $low} {lappend line_windows [list $low $high]}
-        set low [expr {$x + $stack_pad_x1 + 0.29}]
-        set high [expr {min($x + $column_pitch + $strip_x0 - 0.25, $array_right - 0.15)}]
+    foreach x [lrange $column_x 0 end-1] {
+        set low [expr {$x + max($unit_m3_x1 + 0.15, $stack_pad_x1 + 0.29)}]
+        set high [expr {$x + $column_pitch + $unit_m3_x0 - 0.15}]
         if {$high > $low} {lappend line_windows [list $low $high]}
     }
 
@@ -175,6 +174,21 @@ proc trim_bank_draw {} {
             dict lappend track_ends $row,$bit [expr {$x + $stack_via1}]
         }
     }
+
+    # vss shields between the rows, joined by a spine beside the array;
+    # neighbouring plates of different bits coupled a few fF, which changed
+    # with the other bit's state and broke the steps at the carries
+    set spine_x0 [expr {$array_right + 0.4}]
+    for {set row 1} {$row <= $rows} {incr row} {
+        set y [expr {$array_y + $row * $row_pitch - $row_gap / 2}]
+        apply $rect m3 [expr {$array_x + $unit_m3_x0}] [expr {$y - 0.2}] \
+            [expr {$spine_x0 + 0.4}] [expr {$y + 0.2}]
+        apply $rect m1 [expr {$array_x + $unit_m3_x0}] [expr {$y - 0.15}] \
+            [expr {$spine_x0 + 0.4}] [expr {$y + 0.15}]
+        apply $via via1 [expr {$spine_x0 + 0.2}] $y
+        apply $via via2 [expr {$spine_x0 + 0.2}] $y
+    }
+    apply $rect m3 $spine_x0 0 [expr {$spine_x0 + 0.4}] [expr {$array_top + $row_gap / 2 + 0.2}]
 
     # switches, each shifted until its drain bar meets a bit line window
     set cursor 1.0

@@ -149,7 +149,9 @@ def write_doc(results, corners_rows, steps, steady):
         lines += [f"| {r[0]} | {cell(r[1])} | {cell(r[2])} | {cell(r[3])} | {r[4]} |"
                   for r in rows]
         lines += ["", f"Stepped once from the code below (`{STEP_DECK}`), each code read over"
-                  " the 5 to 6 us after the step:", "",
+                  " the 5 to 6 us after the step. Where such a record, 4 us after its step,"
+                  " matches the trim bench and not the settled record, the difference is the"
+                  " circuit's memory of the code before, not the trim bench's settling:", "",
                   "| Code | Stepped once (MHz) | Settled (MHz) | Difference (MHz) |",
                   "|---|---|---|---|"]
         lines += [f"| {r[0]} | {cell(r[1])} | {cell(r[2])} | {cell(r[3])} |" for r in stepped]

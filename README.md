@@ -48,20 +48,26 @@ The layout is not drawn yet, so no figure comes from an extracted netlist, and t
 | `make sim` | simulates the whole LO at typical, code 32, and prints frequency, amplitude and power |
 | `make test` | runs the unit tests of the measurement scripts, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make device-op` | prints the native device's operating point at VGS = VDS for two lengths at three corners |
+| `make layout` | draws xco_core in Magic into `build/layout` and prints the drain straps' squares |
+| `make layout-png` | redraws `doc/layout.png` from the layout |
+| `make crossings` | runs vmin, trim and lo at the crossings of the specification's ranges and writes `doc/crossings_extracted.md` |
+| `make trim-check` | compares the trim, lo and pnoise benches with settled records and writes `doc/trim_check.md` |
+| `make trim-mismatch` | runs the trim bench in 14 fixed-seed mismatch samples at tt and writes `doc/trim_mismatch.md` |
 
-`.ci/run` installs what the tests use and calls `make test`.
+`.ci/run` installs what the tests use and calls `make test`. The last three commands take longer than CI and are run by hand; their records are kept in `doc/`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which names every figure not yet met and every part not yet built. The benches run in ngspice with the sky130A PDK under `$PDK_ROOT`. The measurement scripts use Python 3 with numpy, their tests use pytest, and `scripts/plots.py` uses matplotlib.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which names every figure not yet met and every part not yet built. The benches run in ngspice with the sky130A PDK under `$PDK_ROOT`, and the core is drawn with Magic's device generators (signoff runs DRC, LVS and extraction through Magic, Netgen and KLayout). The measurement scripts use Python 3 with numpy, their tests use pytest, and `scripts/plots.py` uses matplotlib.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `gentle_tank.spice` |
-| `benches/` | ngspice decks: vmin, startup, lo, trim, pnoise, and the device operating point |
+| `layout/` | Magic Tcl of the drawn core: the pair, the trim bank and xco_core, which places them |
+| `benches/` | ngspice decks: vmin, startup, frequency settling, lo, trim, pnoise, the core alone, one code step and the device operating point |
 | `scripts/` | measurement scripts run after the decks, and the datasheet plots |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole LO, and the drawn core of kind analog), the copy of the locked limits and the pending list |
 | `tests/` | unit tests of the scripts, and the planted faults |
-| `doc/` | datasheet, design review record and design failures |
+| `doc/` | datasheet, design review record, design failures and the records of the longer runs |

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that was kept. The figures of each entry come from `signoff sim` runs of the vmin, startup or trim bench at the time, on the schematic. The figures of the kept design are those of the datasheet.
+Each entry is a failure met while designing, with its cause and the fix that was kept. The figures of each entry come from `signoff sim` runs of the vmin, startup or trim bench at the time, on the schematic, unless the entry names another run. The figures of the kept design are those of the datasheet.
 
 ## Pair capacitance twice its budget
 
@@ -33,3 +33,19 @@ With 25 kOhm gate resistors and a 70k over 35k replica divider, the frequency at
 ## Band missed at ss devices with capacitors low
 
 With the faster divider alone on a 20 uA feed, vg at ss_cold fell from 46 to 35 mV. The pair then ran at a lower inversion level with less capacitance, and code 63 at ss devices with capacitors low came out at 409.2 MHz, above the band (settled 1.5 us records, schematic). Raising the replica feed to 30 uA restored vg to about 48 mV at ss_cold and brought code 63 there to 403.2 MHz, at the cost of vg rising from 5.7 to about 9 mV at ff_hot and the minimum supply there from 69.8 to 70.8 mV.
+
+## Drawn wiring took the band's room
+
+The first extraction of the drawn core (`signoff run signoff/xco_core.toml`) put about 0.3 pF more on each drain than the 30 fF a side that the schematic estimated: the coupling capacitors' bottom plates (about 95 fF), the drain straps, the gate buses' Miller share (17 fF), outp to outn (12 fF) and the bank's own wiring (about 50 fF). With about 1.5 pF a side in the tank, that moves the whole band down by about 9 %, far more than the room at either end. The pair was narrowed from 300 to 260 um, the two fixed plates of each bank became one 6 um plate, and the estimated wire loads on outp and outn were removed from the top level, so that the extraction alone gives them.
+
+## Trim steps broken by the drawn bank
+
+On the first extracted core the largest trim step at ss_cold was 1.73 MHz (from code 15 to 16) and the smallest 0.49 MHz, against 1.29 and 0.74 MHz on the schematic (`make crossings`, doc/crossings_extracted.md at that revision). An extraction of one bank gave 10.3 fF between the bottom plates of bits 4 and 5, 5.2 fF between bits 3 and 5, 4.0 fF between bits 1 and 2 and about 2 fF on bit 0's single unit. A coupling between two bottom plates counts only while one of the branches is closed, so each branch's open capacitance changed with the state of the others, and the carries and low codes stepped too far. Most of it came from neighbouring rows of different bits (plates 1.2 um apart and long met1 tracks under them), and from the small bits' tracks running side by side in a shared row. The bank was redrawn with the small bits' units side by side next to the switches, bit lines in the gaps between columns, rows 3 um apart with vss shields in met1 and met3 between and above them, and bit 4's rows at the edges of the array, which gave the largest step where it was. The shields in met3 must keep 1.34 um from every MIM top plate (capm.11), which set the row gap. The couplings fell to about 1.5 fF, and the shields cost about 10 fF of open capacitance a bank, which the fixed plate (now 4.95 um) gave back.
+
+## Memory of the previous code in the open branches
+
+The trim bench read code 32 at ss_cold 0.34 MHz below a record that holds code 32 from start-up (schematic), and a record stepped once from code 31 and held for 6 us still read the same low value (`make trim-check`). The switches of bits 0 to 4 push charge onto their bottom plates as they open, and those plates have no DC path, so the open branches keep a negative bias and a larger junction capacitance until leakage restores them. On the extracted core the same case reads 397.23 MHz against 397.46 MHz settled.
+
+A pfet_01v8 of W = 0.5 to 4 um and L = 20 um from each bottom plate to vdd, gated by its code bit, was tried to hold the open plates at vdd. An AC run of one bank alone at tt (a plain ngspice deck at 400 MHz, outside the project) gave 323 fF at code 0 against 148 fF without the pull-ups. The devices are on whenever their branch is open, and their gate-to-channel capacitance (about 1.4 pF in all) then ties the open plates to the code lines, which are AC ground, so the open branches never open. W = 0.42 um at L = 20 um also stops the ss model with a negative pclm. The pull-ups were removed, as the earlier weak pull devices had been (above).
+
+Slower code edges were tried next, with an RC of 10 ns and then 100 ns on every code line ahead of the core (code step records at ss_cold, extracted, outside the project). Code 32 after code 31 then read 397.34 and 397.36 MHz, so a slow edge returns most of the channel charge to vss but leaves about 0.1 MHz. That is the size of error that the gate overlap capacitance alone (about 0.4 fF a unit against 7 fF on the plate) gives by estimate. A bias resistance for a 5 fF branch at 403 MHz must be well above 60 kOhm and still carry almost no capacitance, which no device tried here gives. The memory is listed in `signoff/pending`.
