@@ -1,8 +1,7 @@
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
-from runs import CONFIG, ROOT, fresh, main, revision, signoff_sim
+from runs import ROOT, drawn, fresh, main, revision, signoff_sim
 
 OUT = "build/cross"
 
@@ -20,13 +19,6 @@ BENCHES = [
     ("trim", [], "the banks, every code"),
     ("lo", ["code=0,63"], "the buffer and bias, codes 0 and 63"),
 ]
-
-
-def drawn():
-    """Whether the configuration simulates the extracted core."""
-    with open(CONFIG, "rb") as fh:
-        cells = tomllib.load(fh).get("cell", [])
-    return any(c["name"] == "xco_core" and "layout" in c for c in cells)
 
 
 def write_config(folder):

@@ -27,6 +27,13 @@ def revision():
     return text
 
 
+def drawn():
+    """Whether the configuration simulates the extracted core."""
+    with open(CONFIG, "rb") as fh:
+        cells = tomllib.load(fh).get("cell", [])
+    return any(c["name"] == "xco_core" and "layout" in c for c in cells)
+
+
 def fresh(folder):
     folder = ROOT / folder
     if folder.exists():
