@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 DEVICE_CORNERS := tt:tt:27 ss_cold:ss:0 ff_hot:ff:70
 
-.PHONY: all test unit layout layout-png signoff sim device-op crossings trim-check trim-mismatch clean
+.PHONY: all test unit layout layout-png plots signoff sim device-op crossings trim-check trim-mismatch clean
 
 all: test
 
@@ -28,6 +28,11 @@ layout:
 # picture of the drawn core for the datasheet
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py --gds build/layout/xco_core.gds --cell xco_core --out doc/layout.png
+
+# datasheet plots from the run folder of a signoff run of the whole LO
+RUN ?= build/signoff/gentle_tank
+plots:
+	$(PYTHON) scripts/plots.py --run $(RUN) --netlist "extracted core" --out doc
 
 signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \

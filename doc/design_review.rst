@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began. The reviewers worked concrete cases through it by hand from the kit's model cards. A second set of cases was raised later from the plan and the specification. Each case that held is listed below with the run that now covers it. The figures are schematic figures from the ``signoff run`` of revision 55b9b33 (the vmin, trim and startup benches), except R1, which comes from ``make device-op``.
+The plan was reviewed against the specification before design work began. The reviewers worked concrete cases through it by hand from the kit's model cards. A second set of cases was raised later from the plan and the specification. Each case that held is listed below with the run that now covers it. The figures of R1 to R9 and S1 are schematic figures from the ``signoff run`` of revision 55b9b33 (the vmin, trim and startup benches), except R1, which comes from ``make device-op``. R10 to R13 came from a review of the first cut, and their figures come from the runs named in the last column, on the extracted core unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +35,13 @@ The plan was reviewed against the specification before design work began. The re
    * - R5
      - Kind models runs no DRC, LVS or extraction, so a layout fault has nothing to fail.
      - serious
-     - A kind-analog configuration of xco_core comes with the layout.
-     - on the pending list until the core is drawn
+     - ``signoff/xco_core.toml``, of kind analog, lists the drawn core with its schematic and runs DRC, LVS, a capacitance-only extraction and one row on the core alone (core_vdd_min, code 63).
+     - ``signoff run signoff/xco_core.toml`` in CI
    * - R6
      - A missing via in a met4/met5 sandwich changes no connectivity.
      - minor
-     - The layout fault will open the via stack from one drain finger group to its strap.
-     - on the pending list until the core is drawn
+     - The layout fault ``tests/faults/drain_via_open.patch`` leaves out the via stack from one drain finger group to its strap, and LVS must fail.
+     - the drain_via_open fault of ``signoff/xco_core.toml``
    * - R7
      - An initial condition without ``uic`` holds 1 mV across an inductor and rings at 8 mV.
      - minor
@@ -62,3 +62,23 @@ The plan was reviewed against the specification before design work began. The re
      - serious
      - The replica's gate is taken from a divider (about 72k over 36k) from its drain, so the replica stays saturated as vg nears 0 V. Its 20 uA feed into 60 um sets 0.33 uA/um.
      - vdd_min at ff_hot and ss_cold, which also print vg_mv
+   * - R10
+     - After the rail step, and after en rises with the rail present, the frequency starts about 5 % low and settles with about 0.6 us, because the step lifts both gates through Cc and vg recovers through the replica divider (70k in parallel with 35k, behind about 16 pF).
+     - serious
+     - Gate resistors cut to about 10 kOhm, the replica divider to about 7k over 3.5k, and the replica feed raised to 30 uA so that vg keeps its level at ss_cold. The gates now recover with about 80 ns. The minimum supply stays below 75 mV at every corner.
+     - freq_settle_rail and freq_settle_en, codes 0, 32 and 63 at every corner, @@R10@@
+   * - R11
+     - The steady-state benches read before the frequency has settled, and the stepped trim bench reads the step from code 31 to 32 at ss_cold as 1.34 MHz against 0.94 MHz between settled records.
+     - serious
+     - After R10 the lo and pnoise benches run 1.6 us and agree with 4.2 us records within 0.005 MHz, 0.004 dB and 0.01 % at ss_cold and ff_hot. The trim bench agrees with settled records within 0.005 MHz at codes 0, 31 and 63 and at the steps from code 0 to 1 and 62 to 63. It misses at code 32 by 0.20 MHz (ss_cold) and 0.18 MHz (ff_hot), and a record stepped once from code 31 still reads 0.20 MHz low at ss_cold 4 us after the step. The difference is the open branches' memory of the previous code, not the bench's settling (doc/failures.md). It is listed in ``signoff/pending``.
+     - ``make trim-check`` (doc/trim_check.md)
+   * - R12
+     - The crossings of ff devices with high capacitors and of ss devices with low capacitors leave only a few MHz at the ends of the band, and the drawn wiring moves the band.
+     - serious
+     - The extraction gives the wiring (about 0.3 pF a drain), so the pair was narrowed to 260 um and the fixed plate cut to one 4.95 um plate a side. On the extracted core, code 63 at ss devices with resistors and capacitors low is 402.60 MHz, 2.4 MHz below the top of the band, with code 61 in band, and code 0 at ff devices with resistors and capacitors high is 412.10 MHz, 10.1 MHz above its bottom. On the schematic before the drawing the same figures were 403.17 and 409.75 MHz.
+     - ``make crossings`` (doc/crossings_schematic.md, doc/crossings_extracted.md)
+   * - R13
+     - The datasheet gave 90 pF of header decoupling (ten 30 x 30 um MIM cells are 18 pF), 402.0 MHz at ff_hot, code 32, and a frequency that settles within about 0.2 us, which no run gave.
+     - minor
+     - Corrected. Each figure of the datasheet names the run behind it.
+     - doc/datasheet.md against the runs it names

@@ -50,6 +50,7 @@ The layout is not drawn yet, so no figure comes from an extracted netlist, and t
 | `make device-op` | prints the native device's operating point at VGS = VDS for two lengths at three corners |
 | `make layout` | draws xco_core in Magic into `build/layout` and prints the drain straps' squares |
 | `make layout-png` | redraws `doc/layout.png` from the layout |
+| `make plots` | redraws the datasheet's trim and start-up plots from the run folder of a `signoff run` (`RUN=...`) |
 | `make crossings` | runs vmin, trim and lo at the crossings of the specification's ranges and writes `doc/crossings_extracted.md` |
 | `make trim-check` | compares the trim, lo and pnoise benches with settled records and writes `doc/trim_check.md` |
 | `make trim-mismatch` | runs the trim bench in 14 fixed-seed mismatch samples at tt and writes `doc/trim_mismatch.md` |
