@@ -18,28 +18,30 @@ gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a m
 
 ## Results
 
-All figures are from `signoff run signoff/gentle_tank.toml` at revision 55b9b33 (the run of `make test` that `.ci/run` makes), on the schematic netlists. Worst corner of tt, ss_cold and ff_hot unless a corner is named. The datasheet (`doc/datasheet.md`) gives every corner.
+All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision 5197f94. Every row simulates the drawn core from its capacitance-only extraction, with the schematics of the header, the tank model, the buffer, the bias and the kit's code drivers, which are not drawn. Worst corner of tt, ss_cold and ff_hot unless a corner is named. The datasheet (`doc/datasheet.md`) gives every corner, and the crossings of the ranges and the bank under mismatch.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Minimum start-up supply | at most 75 mV | 69.8 mV | ff_hot, code 63 | schematic |
-| Sigma of the minimum supply | at most 4 mV | 0.11 mV | tt, code 32, 30 samples | schematic |
-| Start-up to 10 % of final | at most 1 us | 0.554 us | ss_cold, code 0 | schematic |
-| In-band frequency at 150 mV | 402 to 405 MHz | 403.26 to 403.86 MHz | all corners | schematic |
-| Frequency at code 0 | at least 424 MHz | 428.4 MHz | tt | schematic |
-| Frequency at code 63 | at most 382 MHz | 378.1 MHz | tt | schematic |
-| Largest trim step | at most 1.5 MHz | 1.34 MHz | ss_cold | schematic |
-| Smallest trim fall | at least 0 MHz | 0.55 MHz | ff_hot | schematic |
-| Buffer output at 150 mV | at least 200 mV | 669 mV | ff_hot, code 0 | schematic |
-| Whole circuit at 100 mV, code 32 | at least 200 mV | 604 mV | tt | schematic |
-| Whole circuit at 100 mV, codes 0 and 63 | at least 200 mV | 504 mV | ff_hot, code 0 | schematic |
-| Total power | at most 1.3 mW | 0.643 mW | tt, code 32 | schematic |
+| Minimum start-up supply | at most 75 mV | 71.2 mV | ff_hot, code 63 | extracted core |
+| Sigma of the minimum supply | at most 4 mV | 0.14 mV | tt, code 32, 30 samples | extracted core |
+| Start-up to 10 % of final | at most 1 us | 0.210 us | ss_cold, code 0 | extracted core |
+| Frequency within 0.1 % after the rail step (own row) | at most 2 us | 0.79 us | ss_cold, code 63 | extracted core |
+| Frequency within 0.1 % after en (own row) | at most 2 us | 0.72 us | ss_cold, code 0 | extracted core |
+| In-band frequency at 150 mV | 402 to 405 MHz | 403.20 to 403.45 MHz | all corners | extracted core |
+| Frequency at code 0 | at least 424 MHz | 427.10 MHz | tt | extracted core |
+| Frequency at code 63 | at most 382 MHz | 379.53 MHz | tt | extracted core |
+| Largest trim step | at most 1.5 MHz | 1.35 MHz | ss_cold | extracted core |
+| Smallest trim fall | at least 0 MHz | 0.46 MHz | ff_hot | extracted core |
+| Buffer output at 150 mV | at least 200 mV | 661 mV | ff_hot, code 0 | extracted core |
+| Whole circuit at 100 mV, code 32 | at least 200 mV | 574 mV | tt | extracted core |
+| Whole circuit at 100 mV, codes 0 and 63 | at least 200 mV | 500 mV | ff_hot, code 0 | extracted core |
+| Total power | at most 1.3 mW | 0.658 mW | tt, code 32 | extracted core |
 | Model frequency against transistors | at most 1 % | not built | | pending |
 | Control logic rows | | not built | | pending |
-| Phase noise at 200 kHz (stretch) | -100 dBc/Hz | -102.6 dBc/Hz, estimate | tt, 200 mV | schematic |
-| Output imbalance under mismatch (stretch) | 2 % | 1.22 % | tt, 30 samples | schematic |
+| Phase noise at 200 kHz (stretch) | -100 dBc/Hz | -102.1 dBc/Hz, estimate | tt, 200 mV | extracted core |
+| Output imbalance under mismatch (stretch) | 2 % | 1.21 % | tt, 30 samples | extracted core |
 
-The layout is not drawn yet, so no figure comes from an extracted netlist, and the verdict is SIGNOFF OPEN with the rows of `signoff/pending` open.
+signoff prints these rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (SIGNOFF PASS: DRC, LVS, extraction, the core's own minimum supply with the tank model, at most 70.2 mV at ff_hot, code 63, and the open-via fault, which LVS catches), and the whole LO stands at SIGNOFF OPEN with the rows of `signoff/pending` open.
 
 ## Commands
 
