@@ -40,7 +40,7 @@ The first extraction of the drawn core (`signoff run signoff/xco_core.toml`) put
 
 ## Trim steps broken by the drawn bank
 
-On the first extracted core the largest trim step at ss_cold was 1.73 MHz (from code 15 to 16) and the smallest 0.49 MHz, against 1.29 and 0.74 MHz on the schematic (`make crossings` on the first drawn bank, kept in the history of doc/crossings_extracted.md). An extraction of one bank gave 10.3 fF between the bottom plates of bits 4 and 5, 5.2 fF between bits 3 and 5, 4.0 fF between bits 1 and 2 and about 2 fF on bit 0's single unit. A coupling between two bottom plates counts only while one of the branches is closed, so each branch's open capacitance changed with the state of the others, and the carries and low codes stepped too far. Most of it came from neighbouring rows of different bits (plates 1.2 um apart and long met1 tracks under them), and from the small bits' tracks running side by side in a shared row. The bank was redrawn with the small bits' units side by side next to the switches, bit lines in the gaps between columns, rows 3 um apart with vss shields in met1 and met3 between and above them, and bit 4's rows at the edges of the array, which gave the largest step where it was. The shields in met3 must keep 1.34 um from every MIM top plate (capm.11), which set the row gap. The couplings fell to about 1.5 fF, and the shields cost about 10 fF of open capacitance a bank, which the fixed plate (now 4.95 um) gave back.
+On the first extracted core the largest trim step at ss_cold was 1.73 MHz (from code 15 to 16) and the smallest 0.49 MHz, against 1.29 and 0.74 MHz on the schematic (`make crossings` on the first drawn bank, kept in the history of doc/crossings_extracted.md). An extraction of one bank alone (a temporary configuration outside the project) gave 10.3 fF between the bottom plates of bits 4 and 5, 5.2 fF between bits 3 and 5, 4.0 fF between bits 1 and 2 and about 2 fF on bit 0's single unit. A coupling between two bottom plates counts only while one of the branches is closed, so each branch's open capacitance changed with the state of the others, and the carries and low codes stepped too far. Most of it came from neighbouring rows of different bits (plates 1.2 um apart and long met1 tracks under them), and from the small bits' tracks running side by side in a shared row. The bank was redrawn with the small bits' units side by side next to the switches, the bit lines in the gaps between columns, and the rows of bits 3 to 5 3 um apart with vss shields in met1 and met3 between them and above the top row. The rows of bit 4 were put at the bottom and the top of those seven rows, because with bit 5 there its edge units carried less load than the other bits' units, so bit 5 switched more capacitance a unit and the step from code 31 to 32 grew. The shields in met3 must keep 1.34 um from every MIM top plate (capm.11), which set the row gap. The largest coupling between bottom plates fell to 1.6 fF (bits 4 and 5), and the largest step at ss_cold to 1.35 MHz (from code 15 to 16, CI run of the whole LO). The shields and longer lines added about 30 fF of open capacitance a bank, and the fixed plate was cut from 6 to 4.95 um (24 fF) to keep the band centred, so the bank's span is 5 % smaller than before.
 
 ## Memory of the previous code in the open branches
 
