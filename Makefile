@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 DEVICE_CORNERS := tt:tt:27 ss_cold:ss:0 ff_hot:ff:70
 
-.PHONY: all test unit layout layout-png plots signoff sim device-op crossings trim-check trim-mismatch clean
+.PHONY: all test unit layout layout-png plots signoff sim device-op crossings trim-check trim-mismatch strap-vmin clean
 
 all: test
 
@@ -69,6 +69,10 @@ crossings: layout
 # trim bench under fixed-seed mismatch at typical
 trim-mismatch: layout
 	$(PYTHON) scripts/trim_mismatch.py
+
+# vmin at code 63 against the strap resistance
+strap-vmin: layout
+	$(PYTHON) scripts/strap_vmin.py
 
 clean:
 	rm -rf build
