@@ -10,8 +10,8 @@ DEVICE_CORNERS := tt:tt:27 ss_cold:ss:0 ff_hot:ff:70
 
 all: test
 
-# unit tests of the measurement scripts, the drawn core, then every configuration
-test: unit layout signoff
+# unit tests, the drawn core, the logic's netlist for the lo bench, then every configuration
+test: unit layout ctrl-netlist signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -73,6 +73,50 @@ trim-mismatch: layout
 # vmin at code 63 against the strap resistance
 strap-vmin: layout
 	$(PYTHON) scripts/strap_vmin.py
+
+# ACM estimate of the minimum supply beside the simulated one, code 63, one corner at a time
+ACM_CONFIG ?= signoff/gentle_tank.toml
+.PHONY: acm
+acm:
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(ACM_CONFIG) acm --corner $$corner --samples 0 -j 1 --out build/acm/$$corner || exit 1; \
+	done
+
+# tank_ctrl: gate-level netlist of kit cells for the lo bench, its benches and its flow
+LOGIC_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+.PHONY: ctrl-netlist ctrl-sim ctrl-flow lo-logic-cells
+ctrl-netlist:
+	@mkdir -p build/logic
+	@rm -f build/logic/tank_ctrl.v build/logic/tank_ctrl.spice build/logic/tank_ctrl.vvp
+	PDK_ROOT=$(PDK_ROOT) CTRL_NETLIST=build/logic/tank_ctrl.v yosys -q -l build/logic/synth.log -c scripts/ctrl_synth.tcl
+	$(PYTHON) scripts/netlist_spice.py --verilog build/logic/tank_ctrl.v --cells $(LOGIC_CELLS) --out build/logic/tank_ctrl.spice
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s tank_ctrl -o build/logic/tank_ctrl.vvp \
+	  $(LOGIC_VERILOG)/primitives.v $(LOGIC_VERILOG)/sky130_fd_sc_hd.v build/logic/tank_ctrl.v
+	$(PYTHON) scripts/ctrl_sim.py --gate build/logic/tank_ctrl.v --work build/logic/gate
+
+ctrl-sim:
+	$(PYTHON) scripts/ctrl_sim.py
+
+# the lo bench at tt with tank_ctrl as kit-cell transistors instead of events, for comparison
+LO_POST = $(shell sed -n '/^name = "lo"/,/^post/s/^post = "\(.*\)"/\1/p' signoff/gentle_tank.toml)
+lo-logic-cells: ctrl-netlist
+	@mkdir -p build/logic_cells
+	sed 's#benches/ctrl_code.spi#benches/ctrl_code_cells.spi#' benches/lo.sp > build/logic_cells/lo_cells.sp
+	printf 'include = "signoff/gentle_tank.toml"\n\n[[bench]]\nname = "lo_cells"\ndeck = "build/logic_cells/lo_cells.sp"\npost = "%s"\n' '$(LO_POST)' > build/logic_cells/config.toml
+	signoff sim build/logic_cells/config.toml lo lo_cells --corner tt --at code=0,63 --at vcore=0.15 --samples 0 -j 4 --out build/logic_cells/run
+
+ctrl-flow:
+	$(PYTHON) scripts/ctrl_flow.py
+
+# real-number model: the typical include file from a run at tt, and the comparison
+# records against flatness and 4 us records at three corners (doc/model_check.md)
+.PHONY: model-params model-check
+model-params: layout
+	$(PYTHON) scripts/model_params.py
+
+model-check: layout
+	$(PYTHON) scripts/model_check.py
 
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 steady-state output, power and frequency of the whole circuit
 .include cells/gentle_tank.spice
 .include benches/common.spi
-.include benches/static_code.spi
-.param tkick=15n
+.include benches/ctrl_code.spi
+.param tkick=70n
 vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 
 .control

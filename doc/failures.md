@@ -49,3 +49,7 @@ The trim bench read code 32 at ss_cold 0.34 MHz below a record that holds code 3
 A pfet_01v8 of W = 0.5 to 4 um and L = 20 um from each bottom plate to vdd, gated by its code bit, was tried to hold the open plates at vdd. An AC run of one bank alone at tt (a plain ngspice deck at 400 MHz, outside the project) gave 323 fF at code 0 against 148 fF without the pull-ups. The devices are on whenever their branch is open, and their gate-to-channel capacitance (about 1.4 pF in all) then ties the open plates to the code lines, which are AC ground, so the open branches never open. W = 0.42 um at L = 20 um also stops the ss model with a negative pclm. The pull-ups were removed, as the earlier weak pull devices had been (above).
 
 Slower code edges were tried next, with an RC of 10 ns and then 100 ns on every code line ahead of the core (code step records at ss_cold, extracted, outside the project). Code 32 after code 31 then read 397.34 and 397.36 MHz, so a slow edge returns most of the channel charge to vss but leaves about 0.1 MHz. That is the size of error that the gate overlap capacitance alone (about 0.4 fF a unit against 7 fF on the plate) gives by estimate. A bias resistance for a 5 fF branch at 403 MHz must be well above 60 kOhm and still carry almost no capacitance, which no device tried here gives. The memory is listed in `signoff/pending`.
+
+## Control logic as transistors slowed the lo bench sixfold
+
+With tank_ctrl's gate-level netlist typed out as kit-cell transistors (41 cells, about 650 devices), one lo run at tt took 329 s against 55 s with static code sources, with the same figures. ngspice's own statistics gave 7600 time points in both runs, but a matrix load time of 37.8 s against 7.3 s, so the cost is the evaluation of the logic's devices at every time point that the 403 MHz tank forces. With 16 lo runs and 30 mismatch samples a landing, CI would have run well past its aim. The lo bench now runs the same gate-level netlist, with the kit's Verilog models of its cells, in Icarus through ngspice's d_cosim, and its outputs still reach the pins through the kit's buffers. One lo run then takes about 70 s. `make lo-logic-cells` reruns the transistor version at tt for comparison.
