@@ -82,3 +82,5 @@ The plan was reviewed against the specification before design work began. The re
      - minor
      - Corrected. Each figure of the datasheet names the run behind it.
      - doc/datasheet.md against the runs it names
+
+One finding was not accepted: that ready rises 2 us after en even over a core that does not oscillate. ready is a start-up timer, as for crystal oscillators, and start-up above the minimum supply is what the vdd_min row guarantees at every corner. An amplitude detector would load the tank. tank_ctrl's bench (ctrl_sim) checks that ready rises exactly 48 cycles after en, and that the real-number model is running and within 0.1 % of its final frequency by then. The datasheet states the limitation.

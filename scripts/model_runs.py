@@ -1,6 +1,6 @@
 import re
 
-from runs import ROOT, RunError, quoted
+from runs import ROOT, RunError, figures, quoted
 
 CELLS = ["xco_core", "tank", "core_header", "lo_buffer", "lo_bias"]
 BENCH = "python3 scripts/model_bench.py"
@@ -35,9 +35,4 @@ def printed(folder):
     path = folder / "command.log"
     if not path.is_file():
         raise RunError(f"{path} is missing")
-    out = {}
-    for line in path.read_text().splitlines():
-        m = re.fullmatch(r"(\w+) = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", line.strip())
-        if m:
-            out[m[1]] = float(m[2])
-    return out
+    return figures(folder, "command.log")

@@ -1,6 +1,6 @@
 # gentle-tank
 
-gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a medical implant, on SKY130. A tail-less cross-coupled pair of native devices (nfet_03v3_nvt) runs from a core rail of 100 to 200 mV fed at the centre tap of a lumped tank, after the ultra-low-voltage oscillator of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II). The gates are cross-coupled through MIM capacitors and biased from a native replica, so the pair keeps its inversion level over the corners. A 6-bit MIM bank on each drain trims the frequency, and an AC-coupled buffer on the 1.8 V rail drives the mixer.
+gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a medical implant, on SKY130. A tail-less cross-coupled pair of native devices (nfet_03v3_nvt) runs from a core rail of 100 to 200 mV fed at the centre tap of a lumped tank, after the ultra-low-voltage oscillator of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II). The gates are cross-coupled through MIM capacitors and biased from a native replica, so the pair keeps its inversion level over the corners. A 6-bit MIM bank on each drain trims the frequency, an AC-coupled buffer on the 1.8 V rail drives the mixer, and a small control block (tank_ctrl) loads the code and sequences the enable. A real-number SystemVerilog model of the whole LO serves longer system runs.
 
 ```
  vcore --10R--[core_header]-- ct ---------+
@@ -9,16 +9,18 @@ gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a m
                                   |   104n   104n  |              |
                                 outp              outn    [trim_bank] x2
                                   |    Cc  X  Cc   |              |
-                                  +---[xco_pair]---+--------------+    = xco_core
+                                  +---[xco_pair]---+--------------+    = xco_core (drawn)
                                   |      vrep (replica feed)
                              [lo_buffer] <---- [lo_bias] <---- iref 10 uA
                                   |      |
                                 lo_p    lo_n   (100 fF each, mixer)
+
+ clk 24 MHz, rst_n, enable, code_in[5:0], code_load --> [tank_ctrl] --> code[5:0], en, ready
 ```
 
 ## Results
 
-All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision 5197f94. Every row simulates the drawn core from its capacitance-only extraction, with the schematics of the header, the tank model, the buffer, the bias and the kit's code drivers, which are not drawn. Worst corner of tt, ss_cold and ff_hot unless a corner is named. The datasheet (`doc/datasheet.md`) gives every corner, and the crossings of the ranges and the bank under mismatch.
+All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision 692260e (SIGNOFF PASS for both configurations, wall time 1666 s). Every transistor row simulates the drawn core from its capacitance-only extraction, with the schematics of the header, the tank model, the buffer, the bias and the PDK's code drivers, which are not drawn. The lo bench, which gives the buffer output, the power and the imbalance, drives code and en through tank_ctrl's gate-level netlist. Worst corner of tt, ss_cold and ff_hot unless a corner is named. The datasheet (`doc/datasheet.md`) gives every corner, the crossings of the ranges and the bank under mismatch.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -32,36 +34,49 @@ All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` m
 | Frequency at code 63 | at most 382 MHz | 379.53 MHz | tt | extracted core |
 | Largest trim step | at most 1.5 MHz | 1.35 MHz | ss_cold | extracted core |
 | Smallest trim fall | at least 0 MHz | 0.46 MHz | ff_hot | extracted core |
-| Buffer output at 150 mV | at least 200 mV | 661 mV | ff_hot, code 0 | extracted core |
-| Whole circuit at 100 mV, code 32 | at least 200 mV | 574 mV | tt | extracted core |
-| Whole circuit at 100 mV, codes 0 and 63 | at least 200 mV | 500 mV | ff_hot, code 0 | extracted core |
-| Total power | at most 1.3 mW | 0.658 mW | tt, code 32 | extracted core |
-| Model frequency against transistors | at most 1 % | not built | | pending |
-| Control logic rows | | not built | | pending |
+| Buffer output at 150 mV | at least 200 mV | 661 mV | ff_hot, code 0 | extracted core, with tank_ctrl |
+| Whole circuit at 100 mV, code 32 | at least 200 mV | 574 mV | tt | extracted core, with tank_ctrl |
+| Whole circuit at 100 mV, codes 0 and 63 | at least 200 mV | 500 mV | ff_hot, code 0 | extracted core, with tank_ctrl |
+| Total power | at most 1.3 mW | 0.658 mW | tt, code 32 | extracted core, with tank_ctrl |
+| Model frequency against transistors | at most 1 % | 0.32 % | ss_cold, code 32 | model against extracted core |
+| Logic bench, failed checks | 0 | 0 | Icarus and Verilator | RTL with the model |
+| Reset test, unknown outputs | 0 | 0 | Icarus | RTL |
+| Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 23.72 ns | slow | routed logic |
+| Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.103 ns | fast | routed logic |
+| Routing and antenna violations | 0 | 0 | | routed logic |
+| Supply current with en low, beyond the reference (own row) | at most 1 uA | 0.053 uA | ff_hot | extracted core |
+| Core rail current with en low (own row) | at most 100 nA | 6.7 nA | ff_hot | extracted core |
 | Phase noise at 200 kHz (stretch) | -100 dBc/Hz | -102.1 dBc/Hz, estimate | tt, 200 mV | extracted core |
-| Output imbalance under mismatch (stretch) | 2 % | 1.21 % | tt, 30 samples | extracted core |
+| Output imbalance under mismatch (stretch) | 2 % | 1.21 % | tt, 30 samples | extracted core, with tank_ctrl |
 
-signoff prints these rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (SIGNOFF PASS: DRC, LVS, extraction, the core's own minimum supply with the tank model, at most 70.2 mV at ff_hot, code 63, and the open-via fault, which LVS catches), and the whole LO stands at SIGNOFF OPEN with the rows of `signoff/pending` open.
+signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, and a note on the labels that signoff prints.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole LO at typical, code 32, and prints frequency, amplitude and power |
-| `make test` | runs the unit tests of the measurement scripts, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | runs the unit tests, draws the core, builds tank_ctrl's gate-level netlist, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make device-op` | prints the native device's operating point at VGS = VDS for two lengths at three corners |
 | `make layout` | draws xco_core in Magic into `build/layout` and prints the drain straps' squares |
 | `make layout-png` | redraws `doc/layout.png` from the layout |
-| `make plots` | redraws the datasheet's trim and start-up plots from the run folder of a `signoff run` (`RUN=...`) |
+| `make ctrl-netlist` | synthesises tank_ctrl onto sky130_fd_sc_hd cells into `build/logic` (Verilog, SPICE and the Icarus image that the lo bench runs) and reruns its bench on the netlist |
+| `make ctrl-sim`, `make ctrl-flow` | run tank_ctrl's benches, and its OpenROAD flow with the timing at the slow and fast corners |
+| `make model-params` | fits the model at tt and rewrites `model/gentle_tank_params.svh` |
+| `make acm` | runs the ACM estimate beside the simulated minimum supply at the three corners |
+| `make plots` | redraws the datasheet's trim, start-up and model plots from the run folder of a `signoff run` (`RUN=...`) |
 | `make crossings` | runs vmin, trim and lo at the crossings of the specification's ranges and writes `doc/crossings_extracted.md` |
 | `make trim-check` | compares the trim, lo and pnoise benches with settled records and writes `doc/trim_check.md` |
 | `make trim-mismatch` | runs the trim bench in 14 fixed-seed mismatch samples at tt and writes `doc/trim_mismatch.md` |
+| `make model-check` | checks the model bench's comparison records against flatness and 4 us records and writes `doc/model_check.md` |
+| `make strap-vmin` | runs vmin at code 63 with the drain straps at 0 to 3 Ohm and writes `doc/strap_vmin.md` |
+| `make lo-logic-cells` | runs the lo bench at tt with tank_ctrl as kit-cell transistors beside the usual run |
 
-`.ci/run` installs what the tests use and calls `make test`. The last three commands take longer than CI and are run by hand; their records are kept in `doc/`.
+`.ci/run` installs what the tests use and calls `make test`. The last six commands take longer than CI and are run by hand, and their records are kept in `doc/` or named in the datasheet.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which names every figure not yet met and every part not yet built. The benches run in ngspice with the sky130A PDK under `$PDK_ROOT`, and the core is drawn with Magic's device generators (signoff runs DRC, LVS and extraction through Magic, Netgen and KLayout). The measurement scripts use Python 3 with numpy, their tests use pytest, and `scripts/plots.py` uses matplotlib.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which names every figure not yet met and every part not yet built. The benches run in ngspice with the sky130A PDK under `$PDK_ROOT`, and the core is drawn with Magic's device generators (signoff runs DRC, LVS and extraction through Magic, Netgen and KLayout). tank_ctrl and the model run in Icarus Verilog and Verilator, the logic is synthesised by Yosys and placed and routed by OpenROAD's stock flow under `$FLOW_HOME`, and the lo bench runs the logic inside ngspice through d_cosim. The measurement scripts use Python 3 with numpy, their tests use pytest, and `scripts/plots.py` uses matplotlib.
 
 ## Contents
 
@@ -69,8 +84,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `gentle_tank.spice` |
 | `layout/` | Magic Tcl of the drawn core: the pair, the trim bank and xco_core, which places them |
-| `benches/` | ngspice decks: vmin, startup, frequency settling, lo, trim, pnoise, the core alone, one code step and the device operating point |
-| `scripts/` | measurement scripts run after the decks, and the datasheet plots |
+| `rtl/` | tank_ctrl in SystemVerilog |
+| `model/` | the real-number model, its typical parameters and its own description |
+| `flow/` | the OpenROAD configuration and constraints of tank_ctrl |
+| `benches/` | ngspice decks (vmin, startup, frequency settling, lo, trim, pnoise, ACM, block power, disabled current, the model's fixture) and tank_ctrl's testbenches |
+| `scripts/` | measurement scripts run after the decks, the model and logic benches, the flow script and the datasheet plots |
 | `signoff/` | the sign-off configurations (the whole LO, and the drawn core of kind analog), the copy of the locked limits and the pending list |
-| `tests/` | unit tests of the scripts, and the planted faults |
+| `tests/` | unit tests of the scripts, test inputs, and the planted faults |
 | `doc/` | datasheet, design review record, design failures and the records of the longer runs |

@@ -4,19 +4,24 @@
 
 gentle-tank is a 402 to 405 MHz local oscillator for a MICS implant transceiver on SKY130. The core is a tail-less cross-coupled pair of native devices (nfet_03v3_nvt, L = 0.65 um, 260 um wide in 26 fingers) with grounded sources, fed at the centre tap of a lumped tank of 104 nH a side with a parallel loss of 2.03 kOhm a side (Q = 7.7). The core rail is 100 to 200 mV through 10 Ohm, and it reaches the centre tap through a 400 um nfet_01v8_lvt header with 18 pF of MIM decoupling (ten 30 x 30 um cells).
 
-The pair starts where its net negative conductance first exceeds the tank, switch and bias losses. In the notation of Machado, Radin, Schneider and Galup-Montoro, section II, this is VDD >= phi_t ln[1 + (n / k)(1 + G_P / g_md)], with k the gate coupling ratio. The gates are therefore not tied to the drains. Each gate is cross-coupled to the opposite drain through an 8 pF MIM capacitor (nine 21 um plates, k near 0.9) and biased through about 10 kOhm of res_high_po from vg. vg comes from a native replica at a fifth of the pair's width, fed 30 uA from lo_bias, whose gate is taken from a divider of about 7k over 3.5k from its drain so that it stays saturated. The replica holds the pair near the same inversion level at every corner, and the low resistances let the gates recover from the charge that a rail step couples onto them with a time constant of about 80 ns.
+The pair starts where its net negative conductance first exceeds the tank, switch and bias losses. In the notation of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II) this is VDD >= phi_t ln[1 + (n / k)(1 + G_P / g_md)], with k the gate coupling ratio. The gates are therefore not tied to the drains. Each gate is cross-coupled to the opposite drain through an 8 pF MIM capacitor (nine 21 um plates, k near 0.92) and biased through about 10 kOhm of res_high_po from vg. vg comes from a native replica at a fifth of the pair's width, fed 30 uA from lo_bias, whose gate is taken from a divider of about 7k over 3.5k from its drain so that it stays saturated. The replica holds the pair near the same inversion level at every corner, and the low resistances let the gates recover from the charge that a rail step couples onto them with a time constant of about 80 ns.
 
 Each drain carries a trim bank of one fixed 4.95 um MIM plate and six binary-weighted branches of 1.66 um unit MIM cells, each branch switched to vss by nfet_01v8 devices of 1.5 um a unit. Code 0 is the highest frequency and code 63 the lowest. The open branches' bottom plates have no DC path.
 
 The tank drives an AC-coupled nfet_01v8 differential pair on the 1.8 V rail through 590 fF coupling capacitors, with split 150 uA tails, a 150 Ohm degeneration resistor between the sources and 2.8 kOhm res_high_po loads. lo_bias derives the tails from the 10 uA reference through cascoded nMOS mirrors, the replica feed through a cascoded pMOS mirror and the buffer input common mode from a divider. With en low the header opens, the mirrors are off and vrep and vcm are pulled to vss.
 
-## Layout
+## Control logic
 
-The core (xco_core: the pair, the replica, the coupling capacitors, the gate resistors, the divider, the vg decoupling and both banks) is drawn by `layout/xco_core.tcl` with Magic's device generators, 322.15 x 81.85 um. The pair and the replica are interdigitated in one common-centroid row of 31 ten-micron units with a dummy at each end. The coupling capacitors stand beside the pair in two arrays of nine 21 um plates, the drain straps outside them, and the banks, mirrored about the pair's axis, at the two ends. The gate resistors, the divider and the vg decoupling sit above the pair. The drains and the tank ports run on straps of met4 and met5 in parallel, 6 um wide and 71.8 um long (11.97 squares on each metal, about 0.2 Ohm), which stays in the top level as rstrap_p and rstrap_n. The code bits run on a met3 bus under the core.
+tank_ctrl (`rtl/tank_ctrl.sv`) runs from the 24 MHz reference. It registers code_in on code_load, so all six switches move on one clock edge, raises en one cycle after enable, and raises ready 48 cycles (2.0 us) after en. enable low drops en and ready at once, through a gate after the registers, and clears the timer. The code register keeps its value while enable is low and resets to 32. ready is a start-up timer, as for a crystal oscillator, and is valid when the core rail is above the minimum supply. It is not an amplitude detector, because such a detector would load the tank.
 
-In each bank the three small bits sit side by side in the row next to the switches, and bits 3 to 5 fill seven rows around a common centroid. The bit lines run in the gaps between columns, and vss shields in met1 and met3 lie between and above the rows, 3 um apart, because bottom plates of different bits that face each other couple a few fF, which makes a branch's open capacitance depend on the other bits and breaks the steps at the carries. `signoff/xco_core.toml` runs DRC, LVS and a capacitance-only extraction of the core, and every row of `signoff/gentle_tank.toml` simulates that extraction.
+| Register | Width | Reset | Function |
+|---|---|---|---|
+| code | 6 | 32 | trim code, loaded from code_in on code_load |
+| en_q | 1 | 0 | enable delayed by one cycle |
+| count | 6 | 0 | cycles since en, up to 47 |
+| ready_q | 1 | 0 | set when count reaches 47 |
 
-![Layout](layout.png)
+The logic is synthesised with Yosys onto sky130_fd_sc_hd cells (41 cells) for the analog benches, and placed and routed by the PDK's stock OpenROAD flow on sky130hd (`scripts/ctrl_flow.py`, `flow/tank_ctrl/`) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a 5 % derate, 8 ns input and output delays and 0.25 ns of clock uncertainty.
 
 ## Ports
 
@@ -30,39 +35,119 @@ In each bank the three small bits sit side by side in the row next to the switch
 | lo_p, lo_n | out | at least 200 mV peak differential | mixer input, 100 fF a side |
 | outp, outn | analysis | tank nodes | left open in use |
 
+| tank_ctrl port | Direction | Use |
+|---|---|---|
+| clk | in | 24 MHz reference |
+| rst_n | in | asynchronous reset, active low |
+| enable | in | starts the oscillator |
+| code_in[5:0], code_load | in | new trim code, taken at the next clock edge while code_load is high |
+| code[5:0], en | out | to the oscillator's code and en pins through the PDK's buffers |
+| ready | out | high 48 cycles after en |
+
+## Real-number model
+
+`model/gentle_tank_model.sv` maps the core rail, the code and en to the frequency, the tank amplitude, the buffer output and a running flag, with the start-up envelope after the rail or en rises. It runs in Icarus and Verilator alike, evaluated every 1 ns. The frequency is 1/(2 pi sqrt(L C)), with C the sum of the fixed plate, each bit's capacitance on or off, the pair's capacitance against the rail, the buffer input and a large-signal term against the amplitude. The envelope grows at -G_net/2C from the 1 mV kick and settles where the net conductance at the amplitude crosses zero, and the model does not start where the small-signal net conductance is positive. After the rail step or en the frequency starts low by the gate-bias deficit and recovers with the gate time constant. `model/README.md` gives the equations and parameters in full.
+
+The command bench `model` (`scripts/model_bench.py`) fits the parameters at each corner from runs of the blocks alone, wired in a fixture of their own (`benches/model_core.spi`): AC runs of the tank, the buffer input, one MIM unit, the bank at code 0 and each single bit, and the core against the rail from 50 to 200 mV, and transients with the drains driven by a sine in eight amplitude steps. It then runs the model in Icarus and in Verilator, and compares the settled model frequency with 1.6 us transients of the whole circuit through the top level (`cells/gentle_tank.spice`) at codes 0, 32 and 63. Only the fixture runs fit, and only the top-level runs compare, so a fault in the top level's wiring moves the comparison and not the model.
+
+## Layout
+
+The core (xco_core: the pair, the replica, the coupling capacitors, the gate resistors, the divider, the vg decoupling and both banks) is drawn by `layout/xco_core.tcl` with Magic's device generators, 322.15 x 81.85 um. The pair and the replica are interdigitated in one common-centroid row of 31 ten-micron units with a dummy at each end. The coupling capacitors stand beside the pair in two arrays of nine 21 um plates, the drain straps outside them, and the banks, mirrored about the pair's axis, at the two ends. The gate resistors, the divider and the vg decoupling sit above the pair. The drains and the tank ports run on straps of met4 and met5 in parallel, 6 um wide and 71.8 um long (11.97 squares on each metal, about 0.2 Ohm), which stays in the top level as rstrap_p and rstrap_n. The code bits run on a met3 bus under the core.
+
+In each bank the three small bits sit side by side in the row next to the switches, and bits 3 to 5 fill seven rows around a common centroid. The bit lines run in the gaps between columns, and vss shields in met1 and met3 lie between and above the rows, 3 um apart, because bottom plates of different bits that face each other couple a few fF, which makes a branch's open capacitance depend on the other bits and breaks the steps at the carries. `signoff/xco_core.toml` runs DRC, LVS and a capacitance-only extraction of the core, and every row of `signoff/gentle_tank.toml` simulates that extraction.
+
+![Layout](layout.png)
+
 ## Performance
 
-The figures below come from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision 5197f94. Every run simulates the extracted core (xco_core, capacitance only) with the schematic netlists of the header, the tank model, the buffer, the bias and the kit's code drivers. signoff labels such rows "on the schematic", because those blocks have no layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The figures below come from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision 692260e (wall time 1666 s, SIGNOFF PASS). Every transistor run simulates the extracted core (xco_core, capacitance only) with the schematic netlists of the header, the tank model, the buffer, the bias and the PDK's code drivers. signoff labels such rows "on the schematic", because those blocks have no layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The Source column names what was simulated: the extracted core with the other blocks as schematics, the model, or the logic.
 
-| Figure | Condition | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Minimum start-up supply (mV) | worst of codes 0, 32, 63 | 53.7 | 52.0 | 71.2 | at most 75 |
-| Sigma of the minimum supply (mV) | 30 mismatch samples, code 32 | 0.14 | | | at most 4 |
-| Start-up time (us) | 150 mV step, worst code | 0.018 | 0.210 | 0.059 | at most 1 |
-| Frequency settling after the rail step (us) | 150 mV, within 0.1 %, worst code | 0.66 | 0.79 | 0.52 | at most 2 (own row) |
-| Frequency settling after en (us) | 150 mV present, within 0.1 %, worst code | 0.63 | 0.72 | 0.48 | at most 2 (own row) |
-| In-band frequency (MHz) | 150 mV, code nearest 403.5 MHz | 403.45 (code 28) | 403.28 (code 28) | 403.20 (code 24) | 402 to 405 |
-| Frequency at code 0 (MHz) | 150 mV | 427.10 | 432.39 | 419.41 | at least 424 at tt |
-| Frequency at code 32 (MHz) | 150 mV, settled | 400.42 | 399.61 | 398.39 | |
-| Frequency at code 63 (MHz) | 150 mV | 379.53 | 374.82 | 381.34 | at most 382 at tt |
-| Largest step (MHz) | 150 mV | 1.14 | 1.35 | 0.97 | at most 1.5 |
-| Smallest fall (MHz) | 150 mV | 0.56 | 0.68 | 0.46 | at least 0 |
-| Buffer output (mV peak diff) | 150 mV, worst code | 714 | 760 | 661 | at least 200 |
-| Buffer output (mV peak diff) | 100 mV, worst of codes 0 and 63 (and 32 at tt) | 566 | 579 | 500 | at least 200 |
-| Tank swing (mV peak diff) | 150 mV, code 32 | 331 | 312 | 350 | |
-| Total power (mW) | 150 mV, code 32 | 0.658 | | | at most 1.3 |
-| Phase noise at 200 kHz (dBc/Hz) | 200 mV, code 32, estimate | -102.1 | | | -100 (stretch) |
-| Output imbalance (%) | 30 mismatch samples, code 32 | 1.21 worst | | | 2 (stretch) |
+| Figure | Condition | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| Minimum start-up supply (mV) | worst of codes 0, 32, 63 | 53.7 | 52.0 | 71.2 | at most 75 | extracted core |
+| Sigma of the minimum supply (mV) | 30 mismatch samples, code 32 | 0.14 | | | at most 4 | extracted core |
+| Start-up time (us) | 150 mV step, worst code | 0.018 | 0.210 | 0.059 | at most 1 | extracted core |
+| Frequency settling after the rail step (us) | 150 mV, within 0.1 %, worst code | 0.66 | 0.79 | 0.52 | at most 2 (own row) | extracted core |
+| Frequency settling after en (us) | 150 mV present, within 0.1 %, worst code | 0.63 | 0.72 | 0.48 | at most 2 (own row) | extracted core |
+| In-band frequency (MHz) | 150 mV, code nearest 403.5 MHz | 403.45 (code 28) | 403.28 (code 28) | 403.20 (code 24) | 402 to 405 | extracted core |
+| Frequency at code 0 (MHz) | 150 mV | 427.10 | 432.39 | 419.41 | at least 424 at tt | extracted core |
+| Frequency at code 32 (MHz) | 150 mV, 1.6 us record | 400.42 | 399.61 | 398.39 | | extracted core |
+| Frequency at code 63 (MHz) | 150 mV | 379.53 | 374.82 | 381.34 | at most 382 at tt | extracted core |
+| Largest step (MHz) | 150 mV | 1.14 | 1.35 | 0.97 | at most 1.5 | extracted core |
+| Smallest fall (MHz) | 150 mV | 0.56 | 0.68 | 0.46 | at least 0 | extracted core |
+| Buffer output (mV peak diff) | 150 mV, worst code | 714 | 761 | 661 | at least 200 | extracted core, with tank_ctrl |
+| Buffer output (mV peak diff) | 100 mV, worst of codes 0 and 63 (and 32 at tt) | 566 | 579 | 500 | at least 200 | extracted core, with tank_ctrl |
+| Tank swing (mV peak diff) | 150 mV, code 32 | 331 | 312 | 350 | | extracted core, with tank_ctrl |
+| Total power (mW) | 150 mV, code 32 | 0.658 | | | at most 1.3 | extracted core, with tank_ctrl |
+| Model frequency error (%) | 150 mV, worst of codes 0, 32, 63 | 0.24 | 0.32 | 0.24 | at most 1 | model against extracted core |
+| Phase noise at 200 kHz (dBc/Hz) | 200 mV, code 32, estimate | -102.1 | | | -100 (stretch) | extracted core |
+| Output imbalance (%) | 30 mismatch samples, code 32 | 1.21 worst | | | 2 (stretch) | extracted core, with tank_ctrl |
+| Supply current with en low (uA) | from vdd, beyond the 10 uA reference | 0.0005 | 0.00001 | 0.053 | at most 1 (own row) | extracted core |
+| Core rail current with en low (nA) | 150 mV | 0.20 | 0.008 | 6.7 | at most 100 (own row) | extracted core |
 
-The frequency at code 32 is the final value of the frequency-settling bench, over the last 1 us of a 3 us record, and the lo bench agrees with it within 0.005 MHz. The frequency-settling times are the project's own rows, at codes 0, 32 and 63. The figures of the two rows with mismatch samples vary the extracted core instance by instance (see Mismatch).
+The buffer output, tank swing, power and imbalance come from the lo bench, whose code and en come from tank_ctrl's gate-level netlist. The frequency at codes 0 and 63 comes from the trim bench, and at code 32 from the model bench's comparison runs, whose final windows are flat within 27 ppm and agree with 4 us records within 11 ppm (doc/model_check.md, revision 25a94d2 for the circuit). The figures of the two rows with mismatch samples vary the extracted core instance by instance (see Mismatch).
+
+### Power of each block
+
+At tt, 150 mV, code 32 (`benches/power_blocks.sp`, stretch rows against the plan's budgets):
+
+| Block | Power (mW) | Budget in the plan (mW) |
+|---|---|---|
+| core, from the 150 mV source through 10 Ohm and the header | 0.031 | 0.08 |
+| buffer, from vdd | 0.537 | 0.90 |
+| bias, from vdd, with the 10 uA reference and the 30 uA replica feed | 0.090 | 0.08 |
+| total | 0.658 | 1.06 |
+
+The bias is 0.010 mW over its budget because the replica feed was raised from 20 to 30 uA to keep vg's level at ss_cold after the gate resistors were cut (doc/design_review.rst, R10). The total agrees with the lo bench's power row (0.658 mW).
+
+### Model against transistors
+
+Settled frequency at 150 mV, MHz. Icarus and Verilator give the same model figures to the last printed digit.
+
+| Corner | Code 0 model / transistors | Code 32 | Code 63 | Worst error (%) |
+|---|---|---|---|---|
+| tt | 427.70 / 427.10 | 401.39 / 400.42 | 379.98 / 379.54 | 0.24 |
+| ss_cold | 433.19 / 432.39 | 400.89 / 399.61 | 375.56 / 374.81 | 0.32 |
+| ff_hot | 420.36 / 419.41 | 399.35 / 398.39 | 381.63 / 381.34 | 0.24 |
+
+The model reads high at every corner and code, because it is fitted with a sinusoidal drive, and the harmonics of the free-running oscillator lower its frequency a little. With code bits 4 and 5 swapped in the top level (the planted fault model_code_bits_swapped), the transistors move at code 32 and the error reaches 2.19 to 3.36 %, so the row fails as it must.
+
+### Control logic
+
+| Figure | Value | Limit |
+|---|---|---|
+| failed checks of the self-checking bench, Icarus and Verilator | 0 of 12461 each | 0 |
+| outputs unknown after reset, Icarus | 0 | 0 |
+| setup slack, slow / fast (ns) | 23.72 / 24.80 | at least 0 |
+| hold slack, slow / fast (ns) | 0.291 / 0.103 | at least 0 |
+| routing and antenna violations | 0 | 0 |
+| cells after routing, with the clock tree and buffers | 74 | |
+
+With the ready counter one bit short (the planted fault ready_counter_short), the bench reports 818 failed checks.
 
 ![Trim](trim.png)
 
 ![Start-up](startup.png)
 
+![Model](model.png)
+
+## Against the reference oscillator
+
+The reference is a conventional cross-coupled pair of zero-VT devices in a 130 nm RF process (180 um / 0.42 um, gates tied to the drains) on a 104 nH, Q 7.7 integrated inductor, which started at 50 mV and ran at about 20 uW there and 118 uW at 200 mV, with -111 dBc/Hz at 200 kHz at 200 mV (section III of the reference). This version keeps the tank and the relation, and changes the following.
+
+| Item | Reference | This version | Effect |
+|---|---|---|---|
+| device | zero-VT at minimum length, gates on the drains | nfet_03v3_nvt at 0.65 um, gates through 8 pF and biased from a replica | the PDK's native device is a depletion device at 0.5 um and only slightly enhancement at 0.65 um, so gates on the drains left it in moderate inversion at ff_hot, where no width started it below 90 mV (doc/design_review.rst, R1 and R2). k near 0.92 enters the relation |
+| trim | none | 6-bit MIM bank on each drain, 382 to 424 MHz at typical | switch loss at code 63 and the bank's edge capacitance, which moves a unit cell by about +23 / -20 % at the cap corners |
+| buffer and bias | a voltage buffer for measurement | AC-coupled degenerated pair on 1.8 V into 100 fF, cascoded mirrors from 10 uA, native replica feed | the buffer's input loads the tank with about 30 fF and 23 uS a side |
+| wiring loss | met sandwich of the top two metals | met4/met5 straps, 0.2 Ohm a side, kept in the top level; extraction for capacitance | the drawn straps raise the simulated minimum supply by 0.10 to 0.15 mV over none, and 3 Ohm a side would add about 2 mV (doc/strap_vmin.md) |
+| rail | 50 mV at the pair | 100 to 200 mV through 10 Ohm and a header, measured at the source | the source resistor and the header carry the pair's current |
+
+The relation predicts a start at 25.8, 26.1 and 27.2 mV at the pair's drains (tt, ss_cold, ff_hot, code 63, bench acm), against a simulated minimum supply of 53.7, 52.0 and 71.2 mV at the source, so the simulation is higher by 27.9, 25.9 and 44.0 mV. Most of the difference is the inversion level. The relation takes g_ms/g_md as e^(V_DS/phi_t), as in weak inversion, while the pair sits in moderate inversion, with n phi_t gm/I_D of 0.58, 0.63 and 0.47 at the simulated start, which accounts for 22.9, 20.0 and 36.2 mV. The drop across the 10 Ohm source, the header and the straps adds 2.4, 1.4 and 6.4 mV, largest at ff_hot, where the pair draws the most current, and g_md falling as V_DS rises adds the rest (2.6, 4.6 and 1.3 mV). Equation (7) of the reference, which keeps the moderate-inversion term, gives 47.9, 46.6 and 60.6 mV. Without the strap resistance the estimate falls by less than 0.1 mV. Every figure of this paragraph is printed by the acm bench of the CI run above.
+
 ## Crossings
 
-`make crossings` runs the vmin, trim and lo benches at the crossings of the specification's ranges, on the extracted core (doc/crossings_extracted.md, at revision e7dc22b, whose only uncommitted file was the record of `make trim-check`). The crossings are ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot_1v62 (ff, 1.62 V, 70 C, low), ss_cold_rclow (ss, 1.62 V, 0 C, low), ff_hot_rchigh (ff, 1.98 V, 70 C, high), and tt_cold and tt_hot (tt, 1.8 V, 0 and 70 C, typical). Every crossing keeps a code in band, and every row that the specification sets at every corner holds there. The minimum supply is the worst of codes 0, 32 and 63, and the buffer output the worst of codes 0 and 63 at 150 mV.
+`make crossings` runs the vmin, trim and lo benches at the crossings of the specification's ranges, on the extracted core (doc/crossings_extracted.md, at revision e7dc22b, with the lo bench's code from static sources). The crossings are ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high), ff_hot_1v62 (ff, 1.62 V, 70 C, low), ss_cold_rclow (ss, 1.62 V, 0 C, low), ff_hot_rchigh (ff, 1.98 V, 70 C, high), and tt_cold and tt_hot (tt, 1.8 V, 0 and 70 C, typical). Every crossing keeps a code in band, and every row that the specification sets at every corner holds there. The minimum supply is the worst of codes 0, 32 and 63, and the buffer output the worst of codes 0 and 63 at 150 mV.
 
 | Crossing | Code 0 (MHz) | Code 63 (MHz) | In band (MHz, code) | Largest step (MHz) | Minimum supply (mV) | Buffer output (mV) |
 |---|---|---|---|---|---|---|
@@ -87,18 +172,19 @@ The start-up bench starts from the operating point with the rail at 0 V, so the 
 
 The frequency-settling benches run 3 us, one from the same rail step and one from en rising with the rail present. The final frequency is taken over the last 1 us, whose two halves must agree within 250 ppm. The frequency is then read in windows of whole cycles, 25 ns long, from the step on, and the settling time is the end of the last window outside 0.1 % of the final value.
 
-The trim bench runs one transient a corner. Code 0 runs for 2 us, then the code counts up every 200 ns through kit buffers (sky130_fd_sc_hd__buf_2), and the frequency of each code is taken from the rising zero crossings in the last 50 ns of its step. `make trim-check` compares these readings with records that hold one code for 4.2 us (doc/trim_check.md).
+The lo bench drives code and en through tank_ctrl. The 24 MHz clock comes from a source with 1 ns edges through a sky130_fd_sc_hd__clkbuf_2, reset is released at 5 ns, the code is loaded at the first clock edge and enable is taken at the second, so en rises at about 62 ns and the 1 mV kick follows at 70 ns. The gate-level netlist of tank_ctrl runs with the PDK's Verilog models of its cells in Icarus, inside ngspice through d_cosim, and its outputs reach the pins through the same sky130_fd_sc_hd__buf_2 drivers as in the other benches. The same netlist as 41 cells of transistors gives the same figures within 0.01 mV and 0.01 MHz at tt, codes 0 and 63 (`make lo-logic-cells`), but makes each run about five times slower (doc/failures.md). Amplitude and frequency are read over whole cycles in the last 200 ns of 1.6 us.
+
+The trim bench runs one transient a corner. Code 0 runs for 2 us, then the code counts up every 200 ns through the PDK's buffers, and the frequency of each code is taken from the rising zero crossings in the last 50 ns of its step. `make trim-check` compares these readings with records that hold one code for 4.2 us (doc/trim_check.md).
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A .noise analysis at the 200 mV operating point gives the equivalent noise current density across the tank, i_n. The transient gives the frequency f0 and the differential amplitude V. The estimate is L(df) = 10 log10(i_n^2 |Z|^2 / V^2) with |Z| = R_p f0 / (2 Q df), R_p = 4.06 kOhm differential and Q = 7.7. It uses the noise of the oscillator at rest, not its cyclostationary noise.
 
-Power is the mean of the vdd and core source powers, including the 10 uA reference, over whole output cycles in the last 200 ns of a 1.6 us transient. The code and enable drivers are on a rail of their own and are not counted.
+Power is the mean of the vdd and core source powers, including the 10 uA reference, over the last 200 ns of a 1.6 us transient. The code and enable drivers and tank_ctrl are on a rail of their own and are not counted. The power of each block comes from a bench of its own (`benches/power_blocks.sp`) that wires the blocks as the top level does, with separate supplies for the buffer and the bias, and its total agrees with the lo bench's power. The disabled currents come from a 1 us transient with en low and the rail at 150 mV, averaged over its second half. The 10 uA reference keeps flowing into iref and to vss through the disable switch, and is taken out of the vdd figure.
+
+The ACM estimate (`scripts/acm_vmin.py`, bench `acm`) reads n = 1 + gmbs/gm, g_md and the drain current of one pair finger placed at the pair's own drain and gate voltages and scaled by the 26 fingers, because the extraction renumbers the pair's devices. k is the in-phase gate swing over the opposite drain's swing, and G_P the drain loss with the pair's own conductance taken out, both from the AC run where the admittance's imaginary part is zero. The rail is stepped from 20 to 100 mV in 1 mV steps, and the estimate is the first drain voltage that meets the bound evaluated at itself. The same bench runs the vmin sweep, so the estimate and the simulated minimum supply come from one run.
 
 ## Limitations
 
-- The open branches keep the charge that their switches push onto the bottom plates as they open, until leakage restores it. A code reached by a step that opens many branches therefore reads low until then: code 32 after code 31 reads 0.20 MHz low at ss_cold and 0.18 MHz at ff_hot against code 32 held from start-up (doc/trim_check.md). Pull-up devices and slower code edges did not remove it (doc/failures.md), and it is listed in `signoff/pending`.
+- The open branches keep the charge that their switches push onto the bottom plates as they open, until leakage restores it. A code reached by a step that opens many branches therefore reads low until then: code 32 after code 31 reads 0.20 MHz low at ss_cold and 0.18 MHz at ff_hot against code 32 held from start-up (doc/trim_check.md). Pull-up devices and slower code edges did not remove it (doc/failures.md), and it is listed in `signoff/pending`. The model leaves it out.
 - The buffer tails are 150 uA a side, not the 250 uA of the plan, because more current gave no more gain into the 100 fF load. The tail cascode has 0.23 V at ss_cold, below the plan's 0.35 V.
-- The extraction is of capacitance only, and the straps' resistance is the top level's 0.2 Ohm a side. The tank is a lumped model of the project's own, because the kit has no inductor.
-
-## Not built yet
-
-The real-number model, the control logic (tank_ctrl), the script that evaluates the minimum-supply relation from operating points, and the planted faults in the model and the logic are not built yet. Their rows stand in `signoff/pending`.
+- The extraction is of capacitance only, and the straps' resistance is the top level's 0.2 Ohm a side. The tank is a lumped model of the project's own, because the PDK has no inductor.
+- ready is a timer. It rises 2 us after en whether or not the core oscillates, which it does whenever the rail is above the minimum supply.
