@@ -4,10 +4,34 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import ctrl_sim  # noqa: E402
 from ctrl_sim import SimError, bench_figures, figure, reset_figures  # noqa: E402
+
+
+def edited_rtl(folder, name, old, new):
+    """A copy of tank_ctrl with one planted bug, so the case follows the RTL."""
+    text = (ROOT / "rtl" / "tank_ctrl.sv").read_text()
+    assert text.count(old) == 1, f"{name}: the edited lines are no longer in the RTL"
+    path = folder / f"{name}.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def no_code_reset(folder):
+    return edited_rtl(folder, "no_code_reset",
+                      "    always_ff @(posedge clk or negedge rst_n) begin\n"
+                      "        if (!rst_n) begin\n"
+                      "            code <= RESET_CODE;\n"
+                      "        end else if (code_load) begin\n",
+                      "    always_ff @(posedge clk) begin\n"
+                      "        if (code_load) begin\n")
+
+
+def late_drop(folder):
+    return edited_rtl(folder, "late_drop",
+                      "    assign en    = en_q & enable;\n    assign ready = ready_q & enable;\n",
+                      "    assign en    = en_q;\n    assign ready = ready_q;\n")
 
 
 def test_figure_known_answer():
@@ -44,11 +68,11 @@ def test_reset_test_must_sample_every_point():
 def test_reset_test_known_answers(tmp_path):
     assert ctrl_sim.reset_test(ctrl_sim.RTL, tmp_path) == 0
     # six code bits unknown at each of the six samples
-    assert ctrl_sim.reset_test(CASES / "ctrl_no_code_reset.sv", tmp_path) == 36
+    assert ctrl_sim.reset_test(no_code_reset(tmp_path), tmp_path) == 36
 
 
 def test_bench_catches_late_drop(tmp_path):
-    failures, checks = ctrl_sim.icarus_bench(CASES / "ctrl_late_drop.sv", tmp_path)
+    failures, checks = ctrl_sim.icarus_bench(late_drop(tmp_path), tmp_path)
     assert checks >= ctrl_sim.LEAST_CHECKS
     assert failures > 0
     log = (tmp_path / "icarus.log").read_text()
