@@ -1,5 +1,5 @@
 * device under test with its supplies, reference current and mixer load
-xdut vcore vdd vss iref en code0 code1 code2 code3 code4 code5 lo_p lo_n outp outn gentle_tank
+xdut vcore vdd vss iref en code0 code1 code2 code3 code4 code5 lo_p lo_n lo_div outp outn gentle_tank
 
 * core rail through its 10 ohm source
 rsrc src vcore 10
@@ -11,6 +11,10 @@ iiref vdd iref 10u
 * mixer input
 cmix_p lo_p vss 100f
 cmix_n lo_n vss 100f
+
+* counter clock buffer of tank_ctrl and about 150 um of wire, on the logic rail
+xdivload lo_div vss vss vlogic vlogic lo_div_load sky130_fd_sc_hd__clkbuf_1
+cwire_div lo_div vss 20f
 
 * code and enable through kit buffers on their own rail, kept out of the power figure
 vlogic vlogic 0 {vdd}

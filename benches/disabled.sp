@@ -6,16 +6,18 @@ supply currents with en low, core rail at 150 mV
 vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 
 .control
-save v(outp) v(outn) v(src) v(vdd) i(vsrc) i(vvdd)
+save v(outp) v(outn) v(lo_div) v(src) v(vdd) i(vsrc) i(vvdd)
 alter ven dc = 0
 tran 40p 1u 0 40p
 meas tran ivdd avg i(vvdd) from=0.5u to=1u
 meas tran isrc avg i(vsrc) from=0.5u to=1u
 meas tran tank_pp pp v(outp) from=0.5u to=1u
+meas tran div_max max v(lo_div) from=0.5u to=1u
 * the 10 uA reference keeps flowing into iref, to vss through the disable switch
 let disabled_vdd_ua = -ivdd*1e6 - 10
 let disabled_core_na = -isrc*1e9
 let disabled_tank_mv = tank_pp*1e3
-print disabled_vdd_ua disabled_core_na disabled_tank_mv
+let disabled_div_mv = abs(div_max)*1e3
+print disabled_vdd_ua disabled_core_na disabled_tank_mv disabled_div_mv
 .endc
 .end

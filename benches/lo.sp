@@ -6,15 +6,16 @@ steady-state output, power and frequency of the whole circuit
 vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 
 .control
-save v(lo_p) v(lo_n) v(outp) v(outn) v(src) v(vdd) i(vsrc) i(vvdd)
+save v(lo_p) v(lo_n) v(lo_div) v(outp) v(outn) v(src) v(vdd) i(vsrc) i(vvdd)
 tran 40p 1.6u 0 40p
 let ptot = -v(vdd)*i(vvdd) - v(src)*i(vsrc)
 let lo_p = v(lo_p)
 let lo_n = v(lo_n)
 let outp = v(outp)
 let outn = v(outn)
+let div = v(lo_div) - v(vdd)/2
 set wr_singlescale
 set wr_vecnames
-wrdata lo.txt lo_p lo_n outp outn ptot
+wrdata lo.txt lo_p lo_n outp outn ptot div
 .endc
 .end

@@ -1,7 +1,7 @@
 supply power of each block, whole circuit at 150 mV
-* the blocks are wired as in cells/gentle_tank.spice, but the buffer and the bias
-* have supplies of their own so that each can be measured; the lo bench's power row
-* measures the same circuit through the top level
+* the blocks are wired as in cells/gentle_tank.spice, but the buffer, the bias and
+* the divider have supplies of their own so that each can be measured; the lo bench's
+* power row measures the same circuit through the top level
 .include benches/static_code.spi
 .param tkick=15n
 
@@ -10,6 +10,7 @@ xtank outp outn tank_ct tank
 xcore core_p core_n vrep code0 code1 code2 code3 code4 code5 vss xco_core
 xbuffer outp outn lo_p lo_n vcm tailp tailn vdd_buffer vss lo_buffer
 xbias iref en vrep vcm tailp tailn vdd_bias vss lo_bias
+xdivider lo_p lo_n en lo_div vdd_divider vss lo_divider
 rstrap_ct ct tank_ct 0.1
 rstrap_p core_p outp 0.2
 rstrap_n core_n outn 0.2
@@ -21,10 +22,15 @@ rsrc src vcore 10
 vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 vbuffer vdd_buffer 0 {vdd}
 vbias vdd_bias 0 {vdd}
+vdivider vdd_divider 0 {vdd}
 vvss vss 0 0
 iiref vdd_bias iref 10u
 cmix_p lo_p vss 100f
 cmix_n lo_n vss 100f
+
+* counter clock buffer and wire as in benches/common.spi
+xdivload lo_div vss vss vlogic vlogic lo_div_load sky130_fd_sc_hd__clkbuf_1
+cwire_div lo_div vss 20f
 
 * code and enable drivers on their own rail
 vlogic vlogic 0 {vdd}
@@ -38,18 +44,22 @@ xdrv5 code_in5 vss vss vlogic vlogic code5 sky130_fd_sc_hd__buf_2
 ikick outn outp pulse(0 7.5u {tkick} 10p 10p 0.1n 1)
 
 .control
-save v(outp) v(outn) v(src) v(vdd_buffer) v(vdd_bias) i(vsrc) i(vbuffer) i(vbias)
+save v(outp) v(outn) v(src) v(vdd_buffer) v(vdd_bias) v(vdd_divider) i(vsrc) i(vbuffer) i(vbias)
++ i(vdivider)
 tran 40p 1.6u 0 40p
 let pcore = -v(src)*i(vsrc)
 let pbuffer = -v(vdd_buffer)*i(vbuffer)
 let pbias = -v(vdd_bias)*i(vbias)
+let pdivider = -v(vdd_divider)*i(vdivider)
 meas tran pcore_avg avg pcore from=1.4u to=1.6u
 meas tran pbuffer_avg avg pbuffer from=1.4u to=1.6u
 meas tran pbias_avg avg pbias from=1.4u to=1.6u
+meas tran pdivider_avg avg pdivider from=1.4u to=1.6u
 let power_core_mw = pcore_avg*1e3
 let power_buffer_mw = pbuffer_avg*1e3
 let power_bias_mw = pbias_avg*1e3
-let power_total_mw = power_core_mw + power_buffer_mw + power_bias_mw
-print power_core_mw power_buffer_mw power_bias_mw power_total_mw
+let power_divider_mw = pdivider_avg*1e3
+let power_total_mw = power_core_mw + power_buffer_mw + power_bias_mw + power_divider_mw
+print power_core_mw power_buffer_mw power_bias_mw power_divider_mw power_total_mw
 .endc
 .end

@@ -1,10 +1,11 @@
-.subckt gentle_tank vcore vdd vss iref en code0 code1 code2 code3 code4 code5 lo_p lo_n outp outn
+.subckt gentle_tank vcore vdd vss iref en code0 code1 code2 code3 code4 code5 lo_p lo_n lo_div outp outn
 * outp and outn are the tank nodes, brought out for analysis only
 xheader vcore ct en vss core_header
 xtank outp outn tank_ct tank
 xcore core_p core_n vrep code0 code1 code2 code3 code4 code5 vss xco_core
 xbuffer outp outn lo_p lo_n vcm tailp tailn vdd vss lo_buffer
 xbias iref en vrep vcm tailp tailn vdd vss lo_bias
+xdivider lo_p lo_n en lo_div vdd vss lo_divider
 
 * met4/met5 strap resistance, kept after extraction
 rstrap_ct ct tank_ct 0.1

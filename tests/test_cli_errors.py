@@ -8,13 +8,17 @@ import pytest
 
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 F = 403e6
-COLS = ["time", "vdiff", "lo_p", "lo_n", "outp", "outn", "ptot"]
+COLS = ["time", "vdiff", "lo_p", "lo_n", "outp", "outn", "ptot", "div", "ip", "in"]
 
 
 def steady(t, flat=False):
     s = np.zeros_like(t) if flat else np.sin(2 * math.pi * F * t)
+    c = np.zeros_like(t) if flat else np.cos(2 * math.pi * F * t)
+    div = 0.9 * np.sign(np.sin(2 * math.pi * F / 4 * t - 0.3))
     return {"time": t, "vdiff": 0.3 * s, "lo_p": 0.9 + 0.2 * s, "lo_n": 0.9 - 0.2 * s,
-            "outp": 0.8 + 0.15 * s, "outn": 0.8 - 0.15 * s, "ptot": 1e-3 + 0 * s}
+            "outp": 0.8 + 0.15 * s, "outn": 0.8 - 0.15 * s, "ptot": 1e-3 + 0 * s,
+            "div": div, "ip": 5e-15 * 0.2 * 2 * math.pi * F * c,
+            "in": -5e-15 * 0.2 * 2 * math.pi * F * c}
 
 
 def text(cols):
@@ -60,7 +64,10 @@ def command(name, tran, noise):
                     "--final-ns", 200, "--window-ns", 25],
         "lo": ["lo_figures.py", "--file", tran, "--diff-p", "lo_p", "--diff-n", "lo_n",
                "--tank-p", "outp", "--tank-n", "outn", "--power", "ptot",
-               "--window-ns", 200],
+               "--window-ns", 200, "--div", "div", "--ratio", 4, "--sensitivity-mv", 200],
+        "divider": ["divider_figures.py", "--file", tran, "--lo-p", "lo_p", "--lo-n", "lo_n",
+                    "--i-p", "ip", "--i-n", "in", "--tank", "vdiff", "--div", "div",
+                    "--ratio", 4, "--sensitivity-mv", 200, "--window-ns", 100],
         "trim": ["trim_figures.py", "--file", tran, "--column", "vdiff", "--first-ns", 100,
                  "--step-ns", 100, "--window-ns", 50, "--codes", 4],
         "pn": ["phase_noise.py", "--noise", noise, "--column", "inoise_spectrum",
@@ -80,7 +87,7 @@ def base(tmp_path_factory):
     return d, tran_lines(), noise_lines()
 
 
-NAMES = ["settle", "fsettle", "lo", "trim", "pn"]
+NAMES = ["settle", "fsettle", "lo", "divider", "trim", "pn"]
 
 
 def put(path, lines):
@@ -119,7 +126,7 @@ def test_bad_transient_fails(base, tmp_path, name, how, message):
     assert r.returncode != 0
     assert r.stdout == ""
     assert len(r.stderr.strip().splitlines()) == 1 and "error" in r.stderr
-    if name == "lo" and how == "missing column":
+    if name in ("lo", "divider") and how == "missing column":
         message = "no column 'lo_p'"
     assert message in r.stderr
 

@@ -31,3 +31,16 @@ def run(script, *args):
         assert m, f"bad output line {line!r}"
         figs[m[1]] = float(m[2])
     return r, figs
+
+
+def square(t, rises, falls, level=0.9, edge=20e-12):
+    """+level from each rise to the next fall, -level otherwise, with linear edges."""
+    events = sorted([(x, 1) for x in rises] + [(x, -1) for x in falls])
+    knots, values, state = [t[0]], [-level], -level
+    for x, sign in events:
+        knots += [x - edge / 2, x + edge / 2]
+        values += [state, sign * level]
+        state = sign * level
+    knots.append(t[-1])
+    values.append(state)
+    return np.interp(t, knots, values)

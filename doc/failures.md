@@ -53,3 +53,19 @@ Slower code edges were tried next, with an RC of 10 ns and then 100 ns on every 
 ## Control logic as transistors slowed the lo bench sixfold
 
 With tank_ctrl's gate-level netlist typed out as kit-cell transistors (41 cells, about 650 devices), one lo run at tt took 329 s against 55 s with static code sources, with the same figures. ngspice's own statistics gave 7600 time points in both runs, but a matrix load time of 37.8 s against 7.3 s, so the cost is the evaluation of the logic's devices at every time point that the 403 MHz tank forces. With 16 lo runs and 30 mismatch samples a landing, CI would have run well past its aim. The lo bench now runs the same gate-level netlist, with the kit's Verilog models of its cells, in Icarus through ngspice's d_cosim, and its outputs still reach the pins through the kit's buffers. One lo run then takes about 70 s. `make lo-logic-cells` reruns the transistor version at tt for comparison.
+
+## Divider loop ran as a ring oscillator
+
+The first divider had equal mirror ratios from its input pair to sq, so with no LO, or a small one, sq sat near mid-rail and so did clk. The two flops and the output inverter form a loop of three inversions, and with clk at mid-rail both flops are partly transparent, so the loop oscillated on its own. In the divider bench at ff_hot the output gave edges every one to three LO cycles while the drive grew (signoff sim runs of the bench during design). Cutting the sink mirror to 1.5:1 against a 2:1 source mirror removed that, but a 5 us run with en high and no drive still showed lo_div toggling at tt and mid-rail flop outputs at ss_cold, because at L = 0.15 um the sink's channel-length modulation at sq's drain voltage made up most of the offset. A 1:1 sink of 0.15 or 0.5 um held sq high, but then the sink was too slow at ss_cold, and a steady drive of 163 mV peak differential at 450 MHz gave no output or divided by 3. A keeper on sq gated by clk let the operating point settle in its low state and needed 163 mV at ss_cold. All six mirror devices at 0.3 um held sq up well, but their larger diode drop took the input pair out of saturation while the buffer's output common mode was still near 1.75 V, about 100 ns after en, and in the lo bench lo_div's first edge came 10 LO cycles after the LO passed 200 mV, one slip at tt and at ss_cold. The kept design has the sink mirror alone at 0.3 um and a 1.2:1 ratio. With no LO, sq rests 0.67 to 0.68 V below vdd and clk within 50 mV of vss at the three corners, and a steady drive divides from 105 mV at ss_cold and 450 MHz.
+
+## Divider bench read an unsettled buffer
+
+With en rising at 5 ns, the buffer's output common mode in the 300 ns divider bench was 1.45 V at tt against 1.38 V in the whole circuit, and 1.49 V against 1.14 V at ss_cold, where the divider then missed its first edges. The buffer's gates are biased from vcm through 200 kOhm behind 590 fF, which settles in about 120 ns after en. The bench now starts with en high from the operating point, and the drive grows from nothing after 15 ns, while the lo bench keeps en from tank_ctrl.
+
+## Divider flops too slow at longer channels
+
+Flops and clock inverter at L = 0.5 um cut the time points that the transient rejects, but at ss_cold the clock reached only 0.8 V at 450 MHz and the divider gave no output, and at 360 MHz it divided by 5 (divider bench during design). The clock inverter went back to 0.15 um and the flops to 0.3 um, which divide correctly at every corner and frequency of the bench.
+
+## Divider cost in every whole-circuit transient
+
+With minimum-length flops and a clkbuf_2 as its load, the first divider made one lo run at tt, code 32, 150 mV take 117 s of CPU against 75.5 s without it, measured one after the other. ngspice's statistics gave 1982 rejected time points against 11, and 28 % more Newton iterations. The flops at 0.3 um and a clkbuf_1 as the counter's clock input (2.1 fF against 2.2 fF, four devices against six) cut the rejected time points to about 770 and the iterations to 22 % more than without the divider. The rest is the 34 devices themselves, each of which the PDK models with internal body nodes (211 more circuit equations), and the iterations of their switching. Flops at 0.5 um saved about 3 % more of a run in 0.6 us runs, and flops with the clock inverter at 0.5 um failed at ss_cold (above).
