@@ -1,6 +1,6 @@
 # gentle-tank
 
-gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a medical implant, on SKY130. A tail-less cross-coupled pair of native devices (nfet_03v3_nvt) runs from a core rail of 100 to 200 mV fed at the centre tap of a lumped tank, after the ultra-low-voltage oscillator of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II). The gates are cross-coupled through MIM capacitors and biased from a native replica, so the pair keeps its inversion level over the corners. A 6-bit MIM bank on each drain trims the frequency, an AC-coupled buffer on the 1.8 V rail drives the mixer, and a small control block (tank_ctrl) loads the code and sequences the enable. A real-number SystemVerilog model of the whole LO serves longer system runs.
+gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a medical implant, on SKY130. A tail-less cross-coupled pair of native devices (nfet_03v3_nvt) runs from a core rail of 100 to 200 mV fed at the centre tap of a lumped tank, after the ultra-low-voltage oscillator of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II). The gates are cross-coupled through MIM capacitors and biased from a native replica, so the pair keeps its inversion level over the corners. A 6-bit MIM bank on each drain trims the frequency, an AC-coupled buffer on the 1.8 V rail drives the mixer, a divider turns the buffer output into lo_div, a 1.8 V clock at a quarter of the LO for the frequency lock's counter, and a small control block (tank_ctrl) loads the code and sequences the enable. A real-number SystemVerilog model of the whole LO serves longer system runs.
 
 ```
  vcore --10R--[core_header]-- ct ---------+
@@ -14,6 +14,8 @@ gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a m
                              [lo_buffer] <---- [lo_bias] <---- iref 10 uA
                                   |      |
                                 lo_p    lo_n   (100 fF each, mixer)
+                                  |      |
+                                 [lo_divider] --> lo_div (LO / 4)
 
  clk 24 MHz, rst_n, enable, code_in[5:0], code_load --> [tank_ctrl] --> code[5:0], en, ready
 ```
@@ -48,6 +50,15 @@ All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` m
 | Core rail current with en low (own row) | at most 100 nA | 6.7 nA | ff_hot | extracted core |
 | Phase noise at 200 kHz (stretch) | -100 dBc/Hz | -102.1 dBc/Hz, estimate | tt, 200 mV | extracted core |
 | Output imbalance under mismatch (stretch) | 2 % | 1.21 % | tt, 30 samples | extracted core, with tank_ctrl |
+| lo_div edges missing or extra, whole circuit (own row) | 0 | 0 | all corners, codes 0 and 63, 100 and 150 mV | extracted core, with tank_ctrl |
+| lo_div duty cycle, whole circuit (own row) | 40 to 60 % | 51.47 % | ss_cold, code 0, 150 mV | extracted core, with tank_ctrl |
+| lo_div edges missing or extra, divider behind the bias and buffer (own row) | 0 | 0 | all corners, 360 and 450 MHz | schematic |
+| lo_div duty cycle, divider behind the bias and buffer (own row) | 40 to 60 % | 51.51 % | ss_cold, 450 MHz | schematic |
+| Divider input capacitance a side (own row) | at most 15 fF | 1.33 fF | ff_hot, 450 MHz | schematic |
+| Divider power (own row) | at most 0.15 mW | 0.083 mW | tt, code 32 | extracted core |
+| lo_div with en low (own row) | at most 100 mV | 0.042 mV | ff_hot | extracted core |
+
+The divider rows come from `signoff sim` runs of the lo, divider, power_blocks and disabled benches on revision 366c9ad, which adds the divider, not from a CI run. In those runs the divider moves three rows above: the total power is 0.741 mW at tt, the supply current with en low 0.132 uA at ff_hot, and the smallest output of the whole circuit at 100 mV is 571.9 mV at code 32 (tt) and 498.7 mV over codes 0 and 63 (ff_hot, code 0). The planted divider fault (second flop clocked from the wrong phase) fails the divider bench's edge row at every corner in a `signoff sim` run of the patched sources, and its [[fault]] entry has not yet run in a whole `signoff run`. The datasheet's Divider section gives every corner.
 
 signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, and a note on the labels that signoff prints.
 

@@ -10,6 +10,8 @@ Each drain carries a trim bank of one fixed 4.95 um MIM plate and six binary-wei
 
 The tank drives an AC-coupled nfet_01v8 differential pair on the 1.8 V rail through 590 fF coupling capacitors, with split 150 uA tails, a 150 Ohm degeneration resistor between the sources and 2.8 kOhm res_high_po loads. lo_bias derives the tails from the 10 uA reference through cascoded nMOS mirrors, the replica feed through a cascoded pMOS mirror and the buffer input common mode from a divider. With en low the header opens, the mirrors are off and vrep and vcm are pulled to vss.
 
+lo_divider (`cells/lo_divider.spice`, 34 devices) turns the buffer outputs into a 1.8 V clock and divides it by 4 into lo_div for tank_ctrl's counter. N = 4 keeps the counter between 90 and 113 MHz, which sky130_fd_sc_hd closes at the slow corner, while a count of the 16,384-cycle reference window still resolves 5.86 kHz of LO. The input is a pair of 1 um nfet_01v8 devices on the buffer's output common mode (1.14 to 1.61 V over the corners), with a 0.42 x 3 um tail in triode from en. Their diode loads are mirrored into one push-pull node, sq, so that sq swings from rail to rail and both inputs see the same load of about 1.3 fF. The source mirror is 2:1 and the sink mirror 1.2:1, so that with no LO sq rests above the clock inverter's threshold. An inverter drives clk into two true-single-phase-clock flops, which with the output inverter form a Johnson counter. lo_div therefore changes on a single clk edge, and its duty cycle is 50 % whatever the duty of clk. With en low the tail is off, sq is pulled to vdd, clk rests low and both flop outputs are pulled high, so every node is static, lo_div is low and the divider draws only leakage.
+
 ## Control logic
 
 tank_ctrl (`rtl/tank_ctrl.sv`) runs from the 24 MHz reference. It registers code_in on code_load, so all six switches move on one clock edge, raises en one cycle after enable, and raises ready 48 cycles (2.0 us) after en. enable low drops en and ready at once, through a gate after the registers, and clears the timer. The code register keeps its value while enable is low and resets to 32. ready is a start-up timer, as for a crystal oscillator, and is valid when the core rail is above the minimum supply. It is not an amplitude detector, because such a detector would load the tank.
@@ -33,6 +35,7 @@ The logic is synthesised with Yosys onto sky130_fd_sc_hd cells (41 cells) for th
 | code0 to code5 | in | 1.8 V CMOS | trim, code 63 is the lowest frequency |
 | en | in | 1.8 V CMOS | header, bias and buffer |
 | lo_p, lo_n | out | at least 200 mV peak differential | mixer input, 100 fF a side |
+| lo_div | out | 1.8 V CMOS, LO / 4, low with en low | tank_ctrl's counter |
 | outp, outn | analysis | tank nodes | left open in use |
 
 | tank_ctrl port | Direction | Use |
@@ -87,6 +90,26 @@ The figures below come from the `signoff run signoff/gentle_tank.toml` that `.ci
 
 The buffer output, tank swing, power and imbalance come from the lo bench, whose code and en come from tank_ctrl's gate-level netlist. The frequency at codes 0 and 63 comes from the trim bench, and at code 32 from the model bench's comparison runs, whose final windows are flat within 27 ppm and agree with 4 us records within 11 ppm (doc/model_check.md, revision 25a94d2 for the circuit). The figures of the two rows with mismatch samples vary the extracted core instance by instance (see Mismatch).
 
+### Divider
+
+The figures below come from `signoff sim` runs of the lo, divider, power_blocks and disabled benches on the sources of revision 366c9ad, which adds the divider. The lo bench runs the extracted core with tank_ctrl. The divider bench runs lo_bias, lo_buffer and the divider alone, with the tank nodes driven through 1 kOhm a side by a differential sine of 180 mV peak that grows from nothing over 40 ns, which is below the smallest tank swing of the lo bench at a 100 mV rail (183 mV, ss_cold, code 63). lo_div drives a sky130_fd_sc_hd__clkbuf_1 and 20 fF of wire in every bench.
+
+| Figure | Condition | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| lo_div edges missing or extra | whole circuit, codes 0 and 63, 100 and 150 mV | 0 | 0 | 0 | 0 (own row) |
+| lo_div duty cycle (%) | whole circuit, codes 0 and 63, 100 and 150 mV | 50.88 to 50.99 | 51.27 to 51.47 | 50.64 to 50.71 | 40 to 60 (own row) |
+| lo_div edges missing or extra | divider bench, 360 and 450 MHz | 0 | 0 | 0 | 0 (own row) |
+| lo_div duty cycle (%) | divider bench, 360 and 450 MHz | 50.81 to 51.02 | 51.21 to 51.51 | 50.58 to 50.72 | 40 to 60 (own row) |
+| Input capacitance a side (fF) | divider bench, larger side, 360 and 450 MHz | 1.23 | 1.13 | 1.33 | at most 15 (own row) |
+| Buffer output at the divider (mV peak diff) | divider bench, 360 / 450 MHz | 531 / 491 | 580 / 530 | 477 / 447 | |
+| Divider power (mW) | 150 mV, code 32 | 0.083 | | | at most 0.15 (own row) |
+| lo_div with en low (mV) | 150 mV | 0.0006 | 0.00001 | 0.042 | at most 100 (own row) |
+| Supply current with en low (uA) | from vdd, beyond the 10 uA reference | 0.0019 | 0.0002 | 0.132 | at most 1 (own row) |
+
+The edge count runs from the first LO cycle whose amplitude exceeds 200 mV peak differential, the smallest buffer output that the specification allows, to the end of the record. From there every interval between rising lo_div edges must span 4 LO cycles, to the nearest cycle. The first lo_div edge must follow within 5 cycles and the end of the record must lie within 4.5 cycles of the last edge (`scripts/lo_figures.py`). In the lo bench the check starts 0.13 to 0.28 us into the record and covers 494 to 615 LO cycles. With a steady drive at 450 MHz in runs of the divider bench outside the project, lo_div gave an edge every 4 LO cycles down to 105 mV peak differential at ss_cold, 77 mV at tt and 71 mV at ff_hot, and none or a wrong ratio at 82, 61 and 57 mV. The input capacitance is the fundamental of the current into each input pin over the LO's fundamental voltage there, over whole cycles of the last 100 ns. The duty cycle is that of the period farthest from 50 % in the last 200 ns (lo bench) or 100 ns (divider bench). At ss_cold, code 0 and 150 mV it reads 51.463 and 51.465 % in the two halves of the lo bench's final window, and 51.461 % in the last 200 ns of a 3.2 us record of the same run outside CI, which has no slip over its 1284 LO cycles.
+
+With the divider's second flop clocked from sq instead of clk (the planted fault divider_wrong_phase), the second flop samples the first half a cycle after it and lo_div comes out at LO / 2, except at ss_cold and 450 MHz, where sq's slow edges make it divide by 5. The divider bench then counts 24 to 59 slips, at every corner and frequency.
+
 ### Power of each block
 
 At tt, 150 mV, code 32 (`benches/power_blocks.sp`, stretch rows against the plan's budgets):
@@ -99,6 +122,8 @@ At tt, 150 mV, code 32 (`benches/power_blocks.sp`, stretch rows against the plan
 | total | 0.658 | 1.06 |
 
 The bias is 0.010 mW over its budget because the replica feed was raised from 20 to 30 uA to keep vg's level at ss_cold after the gate resistors were cut (doc/design_review.rst, R10). The total agrees with the lo bench's power row (0.658 mW).
+
+With the divider (revision 366c9ad, signoff sim runs), the same bench gives 0.083 mW for the divider from vdd against its limit of 0.15 mW, the other blocks within 0.001 mW of the table, and a total of 0.741 mW, which agrees with the lo bench's power row (0.741 mW).
 
 ### Model against transistors
 
@@ -178,7 +203,7 @@ The trim bench runs one transient a corner. Code 0 runs for 2 us, then the code 
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A .noise analysis at the 200 mV operating point gives the equivalent noise current density across the tank, i_n. The transient gives the frequency f0 and the differential amplitude V. The estimate is L(df) = 10 log10(i_n^2 |Z|^2 / V^2) with |Z| = R_p f0 / (2 Q df), R_p = 4.06 kOhm differential and Q = 7.7. It uses the noise of the oscillator at rest, not its cyclostationary noise.
 
-Power is the mean of the vdd and core source powers, including the 10 uA reference, over the last 200 ns of a 1.6 us transient. The code and enable drivers and tank_ctrl are on a rail of their own and are not counted. The power of each block comes from a bench of its own (`benches/power_blocks.sp`) that wires the blocks as the top level does, with separate supplies for the buffer and the bias, and its total agrees with the lo bench's power. The disabled currents come from a 1 us transient with en low and the rail at 150 mV, averaged over its second half. The 10 uA reference keeps flowing into iref and to vss through the disable switch, and is taken out of the vdd figure.
+Power is the mean of the vdd and core source powers, including the 10 uA reference, over the last 200 ns of a 1.6 us transient. The code and enable drivers and tank_ctrl are on a rail of their own and are not counted. The power of each block comes from a bench of its own (`benches/power_blocks.sp`) that wires the blocks as the top level does, with separate supplies for the buffer, the bias and the divider, and its total agrees with the lo bench's power. The disabled currents come from a 1 us transient with en low and the rail at 150 mV, averaged over its second half. The 10 uA reference keeps flowing into iref and to vss through the disable switch, and is taken out of the vdd figure.
 
 The ACM estimate (`scripts/acm_vmin.py`, bench `acm`) reads n = 1 + gmbs/gm, g_md and the drain current of one pair finger placed at the pair's own drain and gate voltages and scaled by the 26 fingers, because the extraction renumbers the pair's devices. k is the in-phase gate swing over the opposite drain's swing, and G_P the drain loss with the pair's own conductance taken out, both from the AC run where the admittance's imaginary part is zero. The rail is stepped from 20 to 100 mV in 1 mV steps, and the estimate is the first drain voltage that meets the bound evaluated at itself. The same bench runs the vmin sweep, so the estimate and the simulated minimum supply come from one run.
 
@@ -187,4 +212,5 @@ The ACM estimate (`scripts/acm_vmin.py`, bench `acm`) reads n = 1 + gmbs/gm, g_m
 - The open branches keep the charge that their switches push onto the bottom plates as they open, until leakage restores it. A code reached by a step that opens many branches therefore reads low until then: code 32 after code 31 reads 0.20 MHz low at ss_cold and 0.18 MHz at ff_hot against code 32 held from start-up (doc/trim_check.md). Pull-up devices and slower code edges did not remove it (doc/failures.md), and it is listed in `signoff/pending`. The model leaves it out.
 - The buffer tails are 150 uA a side, not the 250 uA of the plan, because more current gave no more gain into the 100 fF load. The tail cascode has 0.23 V at ss_cold, below the plan's 0.35 V.
 - The extraction is of capacitance only, and the straps' resistance is the top level's 0.2 Ohm a side. The tank is a lumped model of the project's own, because the PDK has no inductor.
+- The divider's flops are dynamic. With en high and no LO, as while the core rail is below the minimum supply, clk rests low and q1 and q2 hold whatever level leakage gives them (1.08 V at ss_cold, 1.72 V at tt and 1.98 V at ff_hot in 5 us runs of the divider bench without drive, outside the project), lo_div stays low, and the divider draws 15 to 64 uA, mostly in its comparator. These runs had no mismatch.
 - ready is a timer. It rises 2 us after en whether or not the core oscillates, which it does whenever the rail is above the minimum supply.
