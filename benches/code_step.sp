@@ -32,6 +32,7 @@ rcode5 code_src5 code_in5 1k
 
 .control
 save v(outp) v(outn)
+option klu
 tran 40p 8u 0 40p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale

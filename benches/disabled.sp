@@ -8,7 +8,9 @@ vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 .control
 save v(outp) v(outn) v(src) v(vdd) i(vsrc) i(vvdd)
 alter ven dc = 0
-tran 40p 1u 0 40p
+* nothing oscillates with en low, so a long step serves
+option klu
+tran 200p 1u 0 200p
 meas tran ivdd avg i(vvdd) from=0.5u to=1u
 meas tran isrc avg i(vsrc) from=0.5u to=1u
 meas tran tank_pp pp v(outp) from=0.5u to=1u

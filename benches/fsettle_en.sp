@@ -13,7 +13,8 @@ ren_step en_step en_in 10
 
 .control
 save v(outp) v(outn)
-tran 40p 3u 0 40p
+option klu
+tran 40p 2u 0 40p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

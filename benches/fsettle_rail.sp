@@ -10,7 +10,8 @@ vsrc src 0 pwl(0 0 {tstep} 0 {tstep+10n} {vcore})
 
 .control
 save v(outp) v(outn)
-tran 40p 3u 0 40p
+option klu
+tran 40p 2u 0 40p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

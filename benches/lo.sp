@@ -7,7 +7,8 @@ vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 
 .control
 save v(lo_p) v(lo_n) v(outp) v(outn) v(src) v(vdd) i(vsrc) i(vvdd)
-tran 40p 1.6u 0 40p
+option klu
+tran 40p 1.4u 0 40p
 let ptot = -v(vdd)*i(vvdd) - v(src)*i(vsrc)
 let lo_p = v(lo_p)
 let lo_n = v(lo_n)

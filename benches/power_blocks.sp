@@ -39,6 +39,7 @@ ikick outn outp pulse(0 7.5u {tkick} 10p 10p 0.1n 1)
 
 .control
 save v(outp) v(outn) v(src) v(vdd_buffer) v(vdd_bias) i(vsrc) i(vbuffer) i(vbias)
+option klu
 tran 40p 1.6u 0 40p
 let pcore = -v(src)*i(vsrc)
 let pbuffer = -v(vdd_buffer)*i(vbuffer)

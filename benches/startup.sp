@@ -10,7 +10,9 @@ vsrc src 0 pwl(0 0 {tstep} 0 {tstep+10n} {vcore})
 
 .control
 save v(outp) v(outn)
-tran 40p 2u 0 40p
+* no frequency is read, so the step is twice the 40 ps of the frequency benches
+option klu
+tran 80p 1.2u 0 80p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

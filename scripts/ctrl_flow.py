@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import cpu_record
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "flow" / "tank_ctrl"
 LIBERTY = {
@@ -141,4 +143,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu_record.write()
+    sys.exit(status)

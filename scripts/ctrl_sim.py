@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import cpu_record
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "tank_ctrl.sv"
 BENCH = ROOT / "benches" / "ctrl_tb.sv"
@@ -151,4 +153,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu_record.write()
+    sys.exit(status)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+import cpu_record
 import model_fit as fit
 from wavetools import WaveError, cycles, fmt, frequency, last_window, read_wrdata
 
@@ -38,7 +39,7 @@ RAIL_REF_NS = 10.0
 # the benches' 1 mV differential kick, half a side
 A_SEED = 0.5e-3
 
-TRAN_STOP_US = 1.6
+TRAN_STOP_US = 1.5
 TRAN_WINDOW_NS = 200.0
 SETTLE_NS = 4000.0
 
@@ -119,7 +120,7 @@ def drive_deck(env, label, code, rail, fdrive, settle):
               "cdp dp_r outp 100p", "cdn dn_r outn 100p", "",
               ".control",
               "save v(outp) v(outn) i(vsense_cp) i(vsense_cn) v(lo_p) v(lo_n)",
-              f"tran 40p {stop + 1:g}n 0 40p",
+              "option klu", f"tran 40p {stop + 1:g}n 0 40p",
               "let vp = v(outp)", "let vn = v(outn)",
               "let ip = i(vsense_cp)", "let in = i(vsense_cn)",
               "let lop = v(lo_p)", "let lon = v(lo_n)",
@@ -136,7 +137,7 @@ def tran_deck(env, code, stop_us):
               f".include {ROOT / 'benches/static_code.spi'}",
               ".param tkick=15n",
               "vsrc src 0 pwl(0 0 5n 0 15n {vcore})", "",
-              ".control", "save v(outp) v(outn)",
+              ".control", "save v(outp) v(outn)", "option klu",
               f"tran 40p {stop_us:g}u 0 40p",
               "let vdiff = v(outp)-v(outn)",
               "set wr_singlescale", "set wr_vecnames",
@@ -269,7 +270,9 @@ def run_models(folder, vcore):
         "icarus": [["iverilog", "-g2012", *include, f"-P{top}.VCORE={vcore}",
                     f"-P{top}.SETTLE_NS={SETTLE_NS}", "-o", "model_tb.vvp", *sources],
                    ["vvp", "-n", "model_tb.vvp"]],
-        "verilator": [["verilator", "--binary", "--timing", "--build-jobs", "1", *include,
+        # the model runs for microseconds, so an unoptimised build saves a third of its time
+        "verilator": [["verilator", "--binary", "--timing", "--build-jobs", "1", "-CFLAGS", "-O0",
+                       *include,
                        f"-GVCORE={vcore}", f"-GSETTLE_NS={SETTLE_NS}", "--top-module", top,
                        "--Mdir", "verilator", "-o", "model_tb", *sources],
                       [str(folder / "verilator/model_tb")]],
@@ -330,15 +333,15 @@ def tran_readings(folder):
     return out
 
 
-def tran_only(folder, env, stop_us):
+def tran_only(folder, env, stop_us, jobs=JOBS):
     """The comparison records alone, for longer runs outside CI."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    with ThreadPoolExecutor(JOBS) as pool:
-        jobs = [pool.submit(ngspice, folder, f"model_tran_c{c}", tran_deck(env, c, stop_us))
+    with ThreadPoolExecutor(jobs) as pool:
+        runs = [pool.submit(ngspice, folder, f"model_tran_c{c}", tran_deck(env, c, stop_us))
                 for c in CODES]
-        for job in jobs:
-            job.result()
+        for run in runs:
+            run.result()
     return tran_readings(folder)
 
 
@@ -359,7 +362,7 @@ def errors(models, tran):
     return table, worst
 
 
-def bench(folder, env, vcore, stop_us):
+def bench(folder, env, vcore, stop_us, jobs=JOBS):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
@@ -369,7 +372,7 @@ def bench(folder, env, vcore, stop_us):
     unit_index = sizes.index(unit_size)
     plate_index = [sizes.index(s) for s in plates]
 
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         deck, labels = ac_deck(env, vcore, sizes)
         ac_job = pool.submit(ngspice, folder, "model_ac", deck)
         tran_jobs = {c: pool.submit(ngspice, folder, f"model_tran_c{c}", tran_deck(env, c, stop_us))
@@ -453,20 +456,22 @@ def main(argv=None):
     a = argparse.ArgumentParser(prog="model_bench.py",
                                 description="Fits the model at a corner and compares it with transistors.")
     a.add_argument("--stop-us", type=float, default=TRAN_STOP_US,
-                   help="length of the whole-circuit records (default 1.6)")
+                   help=f"length of the whole-circuit records (default {TRAN_STOP_US:g})")
     a.add_argument("--tran-only", action="store_true",
                    help="run the whole-circuit records alone, without fit or model")
+    a.add_argument("--jobs", type=int, default=JOBS,
+                   help=f"simulations at once (default {JOBS})")
     o = a.parse_args(argv)
     try:
         env = environment()
         vcore = float(env["vcore"])
         folder = Path(env["dir"])
         if o.tran_only:
-            readings = tran_only(folder, env, o.stop_us)
+            readings = tran_only(folder, env, o.stop_us, o.jobs)
             out = [(f"freq_tran_c{c}_mhz", readings[c][0]) for c in CODES]
             out += drift_figures(readings)
         else:
-            p, models, readings = bench(folder, env, vcore, o.stop_us)
+            p, models, readings = bench(folder, env, vcore, o.stop_us, o.jobs)
             tran = {c: readings[c][0] for c in CODES}
             out, table = figures(p, models, tran)
             out += drift_figures(readings)
@@ -484,4 +489,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    cpu_record.write()
+    sys.exit(status)

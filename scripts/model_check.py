@@ -1,3 +1,4 @@
+import argparse
 import sys
 
 from model_bench import CODES, TRAN_STOP_US, TRAN_WINDOW_NS
@@ -64,14 +65,19 @@ def write_doc(command, status, tables, errors):
     lines += ["", "## Run", "",
               f"The readings come from `{command}` (exit status {status}), whose printed lines"
               f" are kept in {OUT}/sim.log. The bench model_short is the model bench as CI"
-              f" runs it, and model_long runs its whole-circuit records alone to {LONG_US:g} us."
+              " runs it (--jobs sets only how many of its simulations run at once), and"
+              f" model_long runs its whole-circuit records alone to {LONG_US:g} us."
               " A run that gave no reading fails this check.", ""]
     DOC.write_text("\n".join(lines) + "\n")
 
 
 def body():
+    parser = argparse.ArgumentParser(prog="model_check.py")
+    parser.add_argument("--jobs", type=int, default=3, help="simulations at once in each run")
+    jobs = parser.parse_args().jobs
     folder = fresh(OUT)
-    path = config(folder, {"model_short": "", "model_long": f"--tran-only --stop-us {LONG_US:g}"})
+    path = config(folder, {"model_short": f"--jobs {jobs}",
+                           "model_long": f"--tran-only --stop-us {LONG_US:g} --jobs {jobs}"})
     command, status, _ = signoff_sim(path, ["model_short", "model_long"], f"{OUT}/run", CORNERS,
                                      jobs=1, log=f"{OUT}/sim.log")
     tables, errors = [], []
