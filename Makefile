@@ -56,6 +56,12 @@ signoff: $(GDS) $(LOGIC)
 configs:
 	@echo $(SIGNOFF_CONFIGS)
 
+# seconds of each bench in the run folders of make signoff, or of RUNS="folder ..."
+RUNS ?= $(patsubst signoff/%.toml,build/signoff/%,$(SIGNOFF_CONFIGS))
+.PHONY: bench-time
+bench-time:
+	@$(PYTHON) scripts/bench_time.py $(RUNS)
+
 # the whole LO at typical: frequency, amplitude and power
 sim: $(GDS) $(LOGIC)
 	signoff sim signoff/gentle_tank.toml lo --corner tt --at code=32 --samples 0

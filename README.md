@@ -55,7 +55,7 @@ signoff prints the transistor rows as met "on the schematic", because the blocks
 
 | Command | What it does |
 |---|---|
-| `make sim` | simulates the whole LO at typical, code 32, and prints frequency, amplitude and power |
+| `make sim` | simulates the whole LO at typical, code 32, and prints frequency, amplitude and power, drawing the core and building tank_ctrl's netlist first where they are missing or older than their sources |
 | `make test` | runs the unit tests, draws the core, builds tank_ctrl's gate-level netlist, then runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make device-op` | prints the native device's operating point at VGS = VDS for two lengths at three corners |
 | `make layout` | draws xco_core in Magic into `build/layout` and prints the drain straps' squares |
@@ -66,13 +66,16 @@ signoff prints the transistor rows as met "on the schematic", because the blocks
 | `make acm` | runs the ACM estimate beside the simulated minimum supply at the three corners |
 | `make plots` | redraws the datasheet's trim, start-up and model plots from the run folder of a `signoff run` (`RUN=...`) |
 | `make crossings` | runs vmin, trim and lo at the crossings of the specification's ranges and writes `doc/crossings_extracted.md` |
-| `make trim-check` | compares the trim, lo and pnoise benches with settled records and writes `doc/trim_check.md` |
+| `make trim-check` | compares the trim bench with settled records, and the lo, pnoise, start-up and frequency-settling benches with longer records, and writes `doc/trim_check.md` |
 | `make trim-mismatch` | runs the trim bench in 14 fixed-seed mismatch samples at tt and writes `doc/trim_mismatch.md` |
 | `make model-check` | checks the model bench's comparison records against flatness and 4 us records and writes `doc/model_check.md` |
 | `make strap-vmin` | runs vmin at code 63 with the drain straps at 0 to 3 Ohm and writes `doc/strap_vmin.md` |
 | `make lo-logic-cells` | runs the lo bench at tt with tank_ctrl as kit-cell transistors beside the usual run |
+| `make bench-time` | lists the seconds of each bench, fault and tool in the run folders of `make test` (or `RUNS="folder ..."`) |
 
-`.ci/run` installs what the tests use and calls `make test`. The last six commands take longer than CI and are run by hand, and their records are kept in `doc/` or named in the datasheet.
+`.ci/run` installs what the tests use and runs the steps of `make test` one at a time. It prints the processor time (user plus system, children included) and the wall time of each step and of the whole run, because CI must fit 11,500 s of processor time, the 120 minutes of a machine with 2 cores. `make bench-time` then splits the signoff runs by bench. Each ngspice run has one thread and signoff runs no more of them than it has cores, so a deck run's wall time, from its `run.log.cmd` to its `run.log`, is its processor time. The model and logic benches run simulations side by side and leave their own processor time in `cpu_seconds.txt`.
+
+The make targets that simulate draw the core and build the logic's netlist when these are missing or older than their sources, so they run from a fresh clone. `make crossings`, `trim-check`, `trim-mismatch`, `model-check`, `strap-vmin` and `lo-logic-cells` take longer than CI and are run by hand, and their records are kept in `doc/` or named in the datasheet. The checks of settled records (`make trim-check`, `make model-check`) take `JOBS=N` to cap the simulations that run at once.
 
 ## Tools
 

@@ -48,7 +48,7 @@ The logic is synthesised with Yosys onto sky130_fd_sc_hd cells (41 cells) for th
 
 `model/gentle_tank_model.sv` maps the core rail, the code and en to the frequency, the tank amplitude, the buffer output and a running flag, with the start-up envelope after the rail or en rises. It runs in Icarus and Verilator alike, evaluated every 1 ns. The frequency is 1/(2 pi sqrt(L C)), with C the sum of the fixed plate, each bit's capacitance on or off, the pair's capacitance against the rail, the buffer input and a large-signal term against the amplitude. The envelope grows at -G_net/2C from the 1 mV kick and settles where the net conductance at the amplitude crosses zero, and the model does not start where the small-signal net conductance is positive. After the rail step or en the frequency starts low by the gate-bias deficit and recovers with the gate time constant. `model/README.md` gives the equations and parameters in full.
 
-The command bench `model` (`scripts/model_bench.py`) fits the parameters at each corner from runs of the blocks alone, wired in a fixture of their own (`benches/model_core.spi`): AC runs of the tank, the buffer input, one MIM unit, the bank at code 0 and each single bit, and the core against the rail from 50 to 200 mV, and transients with the drains driven by a sine in eight amplitude steps. It then runs the model in Icarus and in Verilator, and compares the settled model frequency with 1.6 us transients of the whole circuit through the top level (`cells/gentle_tank.spice`) at codes 0, 32 and 63. Only the fixture runs fit, and only the top-level runs compare, so a fault in the top level's wiring moves the comparison and not the model.
+The command bench `model` (`scripts/model_bench.py`) fits the parameters at each corner from runs of the blocks alone, wired in a fixture of their own (`benches/model_core.spi`): AC runs of the tank, the buffer input, one MIM unit, the bank at code 0 and each single bit, and the core against the rail from 50 to 200 mV, and transients with the drains driven by a sine in eight amplitude steps. It then runs the model in Icarus and in Verilator, and compares the settled model frequency with 1.5 us transients of the whole circuit through the top level (`cells/gentle_tank.spice`) at codes 0, 32 and 63. Only the fixture runs fit, and only the top-level runs compare, so a fault in the top level's wiring moves the comparison and not the model.
 
 ## Layout
 
@@ -166,19 +166,23 @@ The tightest ends of the band are code 63 with ss devices and resistors and capa
 
 ## Measurement methods
 
-The minimum start-up supply is measured at the source, ahead of the 10 Ohm resistor and the header. The vmin bench steps the source from 40 mV in 1 mV steps to 100 mV and in 10 mV steps to 150 mV. At each step it runs an operating point and an AC analysis of the differential admittance at the drains, finds the frequency where its imaginary part is zero and reads the real part there. The minimum supply is the linear interpolation to zero of that real part between the last positive and the first negative step. A transient 3 mV above it, kicked with 1 mV, must then grow by at least a factor of 2 in 600 ns, a row of the project's own (vdd_min_confirm). When no step starts, the bench reports the end of the sweep, a lower bound.
+The methods below are those of the benches as they are now. The figures of this datasheet come from the CI runs that each names, whose start-up, frequency-settling, lo, trim and model records were longer (2, 3, 1.6, 14.8 and 1.6 us), with a 25 ps step in the confirming transient of vmin and the default sparse solver. `doc/trim_check.md` and `doc/model_check.md` compare the present records with longer ones.
 
-The start-up bench starts from the operating point with the rail at 0 V, so the bias is settled, ramps the rail to 150 mV in 10 ns and sets a 1 mV differential imbalance with a 0.1 ns charge pulse at the end of the ramp. The envelope is the set of half-cycle peaks of the tank's differential voltage, and the settling time is the last time it leaves a 10 % band around its mean over the last 200 ns, counted from the start of the ramp.
+The minimum start-up supply is measured at the source, ahead of the 10 Ohm resistor and the header. The vmin bench searches a grid of source voltages, 1 mV apart from 40 to 100 mV and 10 mV apart to 150 mV. At each point it runs an operating point and an AC analysis of the differential admittance at the drains, finds the frequency where its imaginary part is zero and reads the real part there. The AC analysis runs on a 10 MHz grid from 250 to 600 MHz and then on the 1 MHz grid over 10 MHz around the zero it found. Because the real part falls as the rail rises, the first grid point where it is negative is found by steps of eight points and then by halving, and the minimum supply is the linear interpolation to zero of the real part between that point and the one below. A transient 3 mV above it, kicked with 1 mV, must then grow by at least a factor of 2 in 600 ns, a row of the project's own (vdd_min_confirm). When no grid point starts, the bench reports the end of the grid, a lower bound.
 
-The frequency-settling benches run 3 us, one from the same rail step and one from en rising with the rail present. The final frequency is taken over the last 1 us, whose two halves must agree within 250 ppm. The frequency is then read in windows of whole cycles, 25 ns long, from the step on, and the settling time is the end of the last window outside 0.1 % of the final value.
+The start-up bench starts from the operating point with the rail at 0 V, so the bias is settled, ramps the rail to 150 mV in 10 ns and sets a 1 mV differential imbalance with a 0.1 ns charge pulse at the end of the ramp. The envelope is the set of half-cycle peaks of the tank's differential voltage, and the settling time is the last time it leaves a 10 % band around its mean over the last 200 ns of 1.2 us, counted from the start of the ramp.
 
-The lo bench drives code and en through tank_ctrl. The 24 MHz clock comes from a source with 1 ns edges through a sky130_fd_sc_hd__clkbuf_2, reset is released at 5 ns, the code is loaded at the first clock edge and enable is taken at the second, so en rises at about 62 ns and the 1 mV kick follows at 70 ns. The gate-level netlist of tank_ctrl runs with the PDK's Verilog models of its cells in Icarus, inside ngspice through d_cosim, and its outputs reach the pins through the same sky130_fd_sc_hd__buf_2 drivers as in the other benches. The same netlist as 41 cells of transistors gives the same figures within 0.01 mV and 0.01 MHz at tt, codes 0 and 63 (`make lo-logic-cells`, run on the sources of revision 692260e), but makes each run five to six times slower (doc/failures.md). Amplitude and frequency are read over whole cycles in the last 200 ns of 1.6 us.
+The frequency-settling benches run 2 us, one from the same rail step and one from en rising with the rail present. The final frequency is taken over the last 600 ns, whose two halves must agree within 250 ppm. The frequency is then read in windows of whole cycles, 25 ns long, from the step on, and the settling time is the end of the last window outside 0.1 % of the final value.
 
-The trim bench runs one transient a corner. Code 0 runs for 2 us, then the code counts up every 200 ns through the PDK's buffers, and the frequency of each code is taken from the rising zero crossings in the last 50 ns of its step. `make trim-check` compares these readings with records that hold one code for 4.2 us (doc/trim_check.md).
+The lo bench drives code and en through tank_ctrl. The 24 MHz clock comes from a source with 1 ns edges through a sky130_fd_sc_hd__clkbuf_2, reset is released at 5 ns, the code is loaded at the first clock edge and enable is taken at the second, so en rises at about 62 ns and the 1 mV kick follows at 70 ns. The gate-level netlist of tank_ctrl runs with the PDK's Verilog models of its cells in Icarus, inside ngspice through d_cosim, and its outputs reach the pins through the same sky130_fd_sc_hd__buf_2 drivers as in the other benches. The same netlist as 41 cells of transistors gives the same figures within 0.01 mV and 0.01 MHz at tt, codes 0 and 63 (`make lo-logic-cells`, run on the sources of revision 692260e), but makes each run five to six times slower (doc/failures.md). Amplitude and frequency are read over whole cycles in the last 200 ns of 1.4 us.
+
+The trim bench runs one transient a corner. Code 0 runs for 1.6 us, then the code counts up every 150 ns through the PDK's buffers, and the frequency of each code is taken from the rising zero crossings in the last 50 ns of its step. `make trim-check` compares these readings with records that hold one code for 4.2 us (doc/trim_check.md).
+
+Every transient that reads a frequency steps at most 40 ps, and those that read none (the confirming transient of vmin, start-up, and the disabled currents, where nothing oscillates) at most 80 or 200 ps. Transients use the KLU solver, and the .noise analysis of the phase-noise bench keeps the default sparse solver, which KLU breaks.
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A .noise analysis at the 200 mV operating point gives the equivalent noise current density across the tank, i_n. The transient gives the frequency f0 and the differential amplitude V. The estimate is L(df) = 10 log10(i_n^2 |Z|^2 / V^2) with |Z| = R_p f0 / (2 Q df), R_p = 4.06 kOhm differential and Q = 7.7. It uses the noise of the oscillator at rest, not its cyclostationary noise.
 
-Power is the mean of the vdd and core source powers, including the 10 uA reference, over the last 200 ns of a 1.6 us transient. The code and enable drivers and tank_ctrl are on a rail of their own and are not counted. The power of each block comes from a bench of its own (`benches/power_blocks.sp`) that wires the blocks as the top level does, with separate supplies for the buffer and the bias, and its total agrees with the lo bench's power. The disabled currents come from a 1 us transient with en low and the rail at 150 mV, averaged over its second half. The 10 uA reference keeps flowing into iref and to vss through the disable switch, and is taken out of the vdd figure.
+Power is the mean of the vdd and core source powers, including the 10 uA reference, over the last 200 ns of the lo bench's 1.4 us transient (the block power bench runs 1.6 us). The code and enable drivers and tank_ctrl are on a rail of their own and are not counted. The power of each block comes from a bench of its own (`benches/power_blocks.sp`) that wires the blocks as the top level does, with separate supplies for the buffer and the bias, and its total agrees with the lo bench's power. The disabled currents come from a 1 us transient with en low and the rail at 150 mV, averaged over its second half. The 10 uA reference keeps flowing into iref and to vss through the disable switch, and is taken out of the vdd figure.
 
 The ACM estimate (`scripts/acm_vmin.py`, bench `acm`) reads n = 1 + gmbs/gm, g_md and the drain current of one pair finger placed at the pair's own drain and gate voltages and scaled by the 26 fingers, because the extraction renumbers the pair's devices. k is the in-phase gate swing over the opposite drain's swing, and G_P the drain loss with the pair's own conductance taken out, both from the AC run where the admittance's imaginary part is zero. The rail is stepped from 20 to 100 mV in 1 mV steps, and the estimate is the first drain voltage that meets the bound evaluated at itself. The same bench runs the vmin sweep, so the estimate and the simulated minimum supply come from one run.
 
