@@ -2,7 +2,7 @@ trim sweep, every code in one transient
 .include cells/gentle_tank.spice
 .include benches/common.spi
 .param tkick=15n
-.param tfirst=1.6u tcode=150n tedge=100p tskew=10p
+.param tfirst=1.6u tcode=200n tedge=100p tskew=10p
 vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 
 * binary count from code 0 at tfirst, one code every tcode, through 1k
@@ -25,7 +25,7 @@ rcode5 code_src5 code_in5 1k
 .control
 save v(outp) v(outn)
 option klu
-tran 40p 11.2u 0 40p
+tran 40p 14.4u 0 40p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -6,8 +6,7 @@ set vend = 0.150
 * grid of the search: 1 mV steps to 100 mV, then 10 mV steps
 * Re Y falls as the rail rises, so the first grid point where it is negative is found by
 * steps of 8 points and then halving, and Re Y is interpolated to its zero from the point below.
-let nfine = ($vfine - $vstart)/0.001 + 0.5
-let nfine = floor(nfine)
+let nfine = floor(($vfine - $vstart)/0.001 + 0.5)
 let nend = nfine + floor(($vend - $vfine)/0.010 + 0.5)
 let index = 0
 let below = -1

@@ -176,7 +176,7 @@ The frequency-settling benches run 2 us, one from the same rail step and one fro
 
 The lo bench drives code and en through tank_ctrl. The 24 MHz clock comes from a source with 1 ns edges through a sky130_fd_sc_hd__clkbuf_2, reset is released at 5 ns, the code is loaded at the first clock edge and enable is taken at the second, so en rises at about 62 ns and the 1 mV kick follows at 70 ns. The gate-level netlist of tank_ctrl runs with the PDK's Verilog models of its cells in Icarus, inside ngspice through d_cosim, and its outputs reach the pins through the same sky130_fd_sc_hd__buf_2 drivers as in the other benches. The same netlist as 41 cells of transistors gives the same figures within 0.01 mV and 0.01 MHz at tt, codes 0 and 63 (`make lo-logic-cells`, run on the sources of revision 692260e), but makes each run five to six times slower (doc/failures.md). Amplitude and frequency are read over whole cycles in the last 200 ns of 1.4 us.
 
-The trim bench runs one transient a corner. Code 0 runs for 1.6 us, then the code counts up every 150 ns through the PDK's buffers, and the frequency of each code is taken from the rising zero crossings in the last 50 ns of its step. `make trim-check` compares these readings with records that hold one code for 4.2 us (doc/trim_check.md).
+The trim bench runs one transient a corner. Code 0 runs for 1.6 us, then the code counts up every 200 ns through the PDK's buffers, and the frequency of each code is taken from the rising zero crossings in the last 50 ns of its step. `make trim-check` compares these readings with records that hold one code for 4.2 us (doc/trim_check.md).
 
 Every transient that reads a frequency steps at most 40 ps, and those that read none (the confirming transient of vmin, start-up, and the disabled currents, where nothing oscillates) at most 80 or 200 ps. Transients use the KLU solver, and the .noise analysis of the phase-noise bench keeps the default sparse solver, which KLU breaks.
 
