@@ -76,9 +76,11 @@ def lo_record(folder, late_gain):
     w = 2 * math.pi * F
     gain = np.where(t > 1.2e-6, late_gain, 1.0)
     s, st = np.sin(w * t), np.sin(w * t + 0.7)
+    rises = (np.arange(0, F * t[-1], 4) + 0.3) / F
     cols = {"time": t, "lo_p": 0.9 + 0.3 * gain * s, "lo_n": 0.9 - 0.3 * gain * s,
             "outp": 0.8 + 0.15 * st, "outn": 0.8 - 0.15 * st,
-            "ptot": 0.6e-3 + 0.1e-3 * np.sin(2 * w * t)}
+            "ptot": 0.6e-3 + 0.1e-3 * np.sin(2 * w * t),
+            "div": waves.square(t, rises, rises + 2 / F)}
     waves.write(folder / "lo.txt", cols)
 
 
@@ -91,7 +93,8 @@ def test_lo_rows_read_the_window_before_and_catch_a_drift(tmp_path, late_gain, v
     lo_record(short, late_gain)
     _, figs = waves.run(ROOT / "scripts" / "lo_figures.py", "--file", short / "lo.txt",
                         "--diff-p", "lo_p", "--diff-n", "lo_n", "--tank-p", "outp",
-                        "--tank-n", "outn", "--power", "ptot", "--window-ns", 200)
+                        "--tank-n", "outn", "--power", "ptot", "--window-ns", 200,
+                        "--div", "div", "--ratio", 4, "--sensitivity-mv", 200)
     (short / "post.log").write_text("".join(f"{k} = {v}\n" for k, v in figs.items()))
     earlier = trim_check.earlier_figures("lo", short, 200.0)
     long = run_folder(tmp_path, "long", (short / "post.log").read_text())
