@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 DEVICE_CORNERS := tt:tt:27 ss_cold:ss:0 ff_hot:ff:70
 
-.PHONY: all test unit layout layout-png plots signoff sim device-op crossings trim-check trim-mismatch strap-vmin clean
+.PHONY: all test unit layout layout-png plots signoff sim device-op crossings trim-check trim-mismatch strap-vmin fine-check fine-memory fine-mismatch clean
 
 all: test
 
@@ -73,6 +73,18 @@ trim-mismatch: layout
 # vmin at code 63 against the strap resistance
 strap-vmin: layout
 	$(PYTHON) scripts/strap_vmin.py
+
+# fine-step bench against held codes and doubled plateaus at ss_cold and ff_hot
+fine-check: layout
+	$(PYTHON) scripts/fine_check.py
+
+# fine code stepped across its largest carry against the code held from start-up
+fine-memory: layout
+	$(PYTHON) scripts/fine_memory.py
+
+# fine control's own step linearity under fixed-seed mismatch at typical
+fine-mismatch: layout
+	$(PYTHON) scripts/fine_mismatch.py
 
 # ACM estimate of the minimum supply beside the simulated one, code 63, one corner at a time
 ACM_CONFIG ?= signoff/gentle_tank.toml

@@ -1,6 +1,7 @@
 one code step, code-1 to code, held long after it
 .include cells/gentle_tank.spice
 .include benches/common.spi
+.include benches/fine_mid.spi
 .param tkick=15n
 .param tstep=2u tedge=100p tskew=10p
 vsrc src 0 pwl(0 0 5n 0 15n {vcore})

@@ -7,7 +7,7 @@ minimum start-up supply of the core alone, with the tank model
 
 .subckt core_fixture vcore vdd vss code0 code1 code2 code3 code4 code5 outp outn
 xtank outp outn vcore tank
-xcore outp outn vrep code0 code1 code2 code3 code4 code5 vss xco_core
+xcore outp outn vrep vg code0 code1 code2 code3 code4 code5 vss xco_core
 
 * replica feed, about 30 uA as lo_bias gives it
 rfeed vdd vrep 57k

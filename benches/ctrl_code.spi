@@ -54,3 +54,6 @@ rctrl4 ctrl_code4 code_in4 1k
 rctrl5 ctrl_code5 code_in5 1k
 rctrl_en ctrl_en en_in 1k
 rready ready vss 1meg
+
+* fine control held at mid-range
+.include benches/fine_mid.spi

@@ -35,3 +35,6 @@ rcode5 code_src5 load_code5 1k
 * tank_ctrl on the logic rail, driving the kit buffers of common.spi
 xctrl clk rst_n enable load_code0 load_code1 load_code2 load_code3 load_code4 load_code5 code_load
 + code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 en_in ready vlogic vss tank_ctrl
+
+* fine control held at mid-range
+.include benches/fine_mid.spi

@@ -2,6 +2,7 @@ supply currents with en low, core rail at 150 mV
 .include cells/gentle_tank.spice
 .include benches/common.spi
 .include benches/static_code.spi
+.include benches/fine_mid.spi
 .param tkick=15n
 vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 

@@ -2,6 +2,7 @@ frequency settling after en rises, core rail present
 .include cells/gentle_tank.spice
 .include benches/common.spi
 .include benches/static_code.spi
+.include benches/fine_mid.spi
 .param ten=5n
 .param tkick={ten+10n}
 vsrc src 0 {vcore}

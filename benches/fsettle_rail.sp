@@ -2,6 +2,7 @@ frequency settling after a core rail step
 .include cells/gentle_tank.spice
 .include benches/common.spi
 .include benches/static_code.spi
+.include benches/fine_mid.spi
 .param tstep=5n
 .param tkick={tstep+10n}
 

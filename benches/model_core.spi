@@ -6,9 +6,15 @@
 
 xheader vcore ct en vss core_header
 xtank tankp tankn ct tank
-xcore corep coren vrep code0 code1 code2 code3 code4 code5 vss xco_core
+xcore corep coren vrep vg code0 code1 code2 code3 code4 code5 vss xco_core
 xbuffer bufp bufn lo_p lo_n vcm tailp tailn vdd vss lo_buffer
-xbias iref en vrep vcm tailp tailn vdd vss lo_bias
+xbias iref en vrep vcm tailp tailn ifine vdd vss lo_bias
+
+* the fine control's varactors sit on the core's side of the sense sources, so the
+* fitted pair capacitance includes them as the core would once they are drawn
+xfine corep coren vg ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss fine_tune
+cwire_varp corep vss 2f
+cwire_varn coren vss 2f
 
 * sense sources, positive current into each block
 vsense_tp outp tankp 0
@@ -37,6 +43,15 @@ xdrv2 code_in2 vss vss vlogic vlogic code2 sky130_fd_sc_hd__buf_2
 xdrv3 code_in3 vss vss vlogic vlogic code3 sky130_fd_sc_hd__buf_2
 xdrv4 code_in4 vss vss vlogic vlogic code4 sky130_fd_sc_hd__buf_2
 xdrv5 code_in5 vss vss vlogic vlogic code5 sky130_fd_sc_hd__buf_2
+xdrvf0 fine_in0 vss vss vlogic vlogic fine0 sky130_fd_sc_hd__buf_2
+xdrvf1 fine_in1 vss vss vlogic vlogic fine1 sky130_fd_sc_hd__buf_2
+xdrvf2 fine_in2 vss vss vlogic vlogic fine2 sky130_fd_sc_hd__buf_2
+xdrvf3 fine_in3 vss vss vlogic vlogic fine3 sky130_fd_sc_hd__buf_2
+xdrvf4 fine_in4 vss vss vlogic vlogic fine4 sky130_fd_sc_hd__buf_2
+xdrvf5 fine_in5 vss vss vlogic vlogic fine5 sky130_fd_sc_hd__buf_2
+xdrvf6 fine_in6 vss vss vlogic vlogic fine6 sky130_fd_sc_hd__buf_2
+xdrvf7 fine_in7 vss vss vlogic vlogic fine7 sky130_fd_sc_hd__buf_2
+xdrvf8 fine_in8 vss vss vlogic vlogic fine8 sky130_fd_sc_hd__buf_2
 ven en_src 0 {vdd}
 ren en_src en_in 1k
 vcode0 code_src0 0 {vdd*bit0}
@@ -51,3 +66,15 @@ rcode2 code_src2 code_in2 1k
 rcode3 code_src3 code_in3 1k
 rcode4 code_src4 code_in4 1k
 rcode5 code_src5 code_in5 1k
+
+* fine control at mid-range (256)
+vfine_mid fine_hi 0 {vdd}
+rfine0 vss fine_in0 1k
+rfine1 vss fine_in1 1k
+rfine2 vss fine_in2 1k
+rfine3 vss fine_in3 1k
+rfine4 vss fine_in4 1k
+rfine5 vss fine_in5 1k
+rfine6 vss fine_in6 1k
+rfine7 vss fine_in7 1k
+rfine8 fine_hi fine_in8 1k

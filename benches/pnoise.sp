@@ -2,6 +2,7 @@ phase noise estimate from the tank noise and Q
 .include cells/gentle_tank.spice
 .include benches/common.spi
 .include benches/static_code.spi
+.include benches/fine_mid.spi
 .param tkick=15n
 * dc value for the noise operating point, the ramp for the transient
 vsrc src 0 dc {vcore} pwl(0 0 5n 0 15n {vcore})

@@ -1,20 +1,24 @@
 supply power of each block, whole circuit at 150 mV
 * the blocks are wired as in cells/gentle_tank.spice, but the buffer and the bias
-* have supplies of their own so that each can be measured; the lo bench's power row
-* measures the same circuit through the top level
+* (with the fine control) have supplies of their own so that each can be measured;
+* the lo bench's power row measures the same circuit through the top level
 .include benches/static_code.spi
+.include benches/fine_mid.spi
 .param tkick=15n
 
 xheader vcore ct en vss core_header
 xtank outp outn tank_ct tank
-xcore core_p core_n vrep code0 code1 code2 code3 code4 code5 vss xco_core
+xcore core_p core_n vrep vg code0 code1 code2 code3 code4 code5 vss xco_core
 xbuffer outp outn lo_p lo_n vcm tailp tailn vdd_buffer vss lo_buffer
-xbias iref en vrep vcm tailp tailn vdd_bias vss lo_bias
+xbias iref en vrep vcm tailp tailn ifine vdd_bias vss lo_bias
+xfine outp outn vg ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd_bias vss fine_tune
 rstrap_ct ct tank_ct 0.1
 rstrap_p core_p outp 0.2
 rstrap_n core_n outn 0.2
 cwire_lop lo_p vss 10f
 cwire_lon lo_n vss 10f
+cwire_varp outp vss 2f
+cwire_varn outn vss 2f
 
 * supplies, reference and mixer load as in benches/common.spi
 rsrc src vcore 10
@@ -35,6 +39,15 @@ xdrv2 code_in2 vss vss vlogic vlogic code2 sky130_fd_sc_hd__buf_2
 xdrv3 code_in3 vss vss vlogic vlogic code3 sky130_fd_sc_hd__buf_2
 xdrv4 code_in4 vss vss vlogic vlogic code4 sky130_fd_sc_hd__buf_2
 xdrv5 code_in5 vss vss vlogic vlogic code5 sky130_fd_sc_hd__buf_2
+xdrvf0 fine_in0 vss vss vlogic vlogic fine0 sky130_fd_sc_hd__buf_2
+xdrvf1 fine_in1 vss vss vlogic vlogic fine1 sky130_fd_sc_hd__buf_2
+xdrvf2 fine_in2 vss vss vlogic vlogic fine2 sky130_fd_sc_hd__buf_2
+xdrvf3 fine_in3 vss vss vlogic vlogic fine3 sky130_fd_sc_hd__buf_2
+xdrvf4 fine_in4 vss vss vlogic vlogic fine4 sky130_fd_sc_hd__buf_2
+xdrvf5 fine_in5 vss vss vlogic vlogic fine5 sky130_fd_sc_hd__buf_2
+xdrvf6 fine_in6 vss vss vlogic vlogic fine6 sky130_fd_sc_hd__buf_2
+xdrvf7 fine_in7 vss vss vlogic vlogic fine7 sky130_fd_sc_hd__buf_2
+xdrvf8 fine_in8 vss vss vlogic vlogic fine8 sky130_fd_sc_hd__buf_2
 ikick outn outp pulse(0 7.5u {tkick} 10p 10p 0.1n 1)
 
 .control

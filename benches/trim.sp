@@ -1,6 +1,7 @@
 trim sweep, every code in one transient
 .include cells/gentle_tank.spice
 .include benches/common.spi
+.include benches/fine_mid.spi
 .param tkick=15n
 .param tfirst=2u tcode=200n tedge=100p tskew=10p
 vsrc src 0 pwl(0 0 5n 0 15n {vcore})

@@ -2,6 +2,7 @@ minimum start-up supply of the core, at the source
 .include cells/gentle_tank.spice
 .include benches/common.spi
 .include benches/static_code.spi
+.include benches/fine_mid.spi
 .param tkick=2n
 vsrc src 0 {vcore}
 

@@ -12,7 +12,7 @@ while vs < $vend + 1e-6
   alter vsrc dc = $&vs
   op
   let id_core = -i(vsrc)
-  let vg_pair = v(xdut.xcore.vg)
+  let vg_pair = v(xdut.vg)
   let vd_pair = v(outp)
   set id_s = $&id_core
   set vg_s = $&vg_pair

@@ -1,4 +1,4 @@
-.subckt lo_bias iref en vrep vcm tailp tailn vdd vss
+.subckt lo_bias iref en vrep vcm tailp tailn ifine vdd vss
 * enable inverter
 xmi1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2 en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -18,6 +18,11 @@ xmtn1 xtn nb vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.3 nf=30 ad=21.75 as=23.2 
 * 5 uA sink for the pmos reference
 xmq2 pa iref xq vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmq1 xq nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* fine control reference, 5 uA; a narrower leg does not hold its ratio to the 5 um
+* fingers of the reference over the corners
+xmf2 ifine iref xf vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmf1 xf nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * pmos reference, resistor-biased cascode; about 40k sets pa 0.2 V below pb
 xrp pb pa vss sky130_fd_pr__res_high_po w=0.35 l=40

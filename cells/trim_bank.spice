@@ -1,6 +1,7 @@
 .subckt trim_bank out code0 code1 code2 code3 code4 code5 vss
-* fixed part, one plate sized after extraction to centre the band
-xcf1 out vss sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 mult=1 m=1
+* fixed part, one plate sized after extraction to centre the band, less what the
+* fine control's varactors and their wiring add at mid-range
+xcf1 out vss sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10 mult=1 m=1
 
 * binary branches of 1.66 x 1.66 um unit cells, about 5.3 fF effective each
 xc0 out b0 sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 mult=1 m=1

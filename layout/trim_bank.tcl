@@ -1,6 +1,6 @@
 proc trim_bank_draw {} {
     # fixed plates, retuned after the whole core is extracted
-    set fixed_side 4.95
+    set fixed_side 4.10
     set fixed_count 1
 
     set unit_side 1.66

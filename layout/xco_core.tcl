@@ -111,13 +111,13 @@ proc xco_core_draw {} {
         [expr {$pair_left + $pair_x2 - 0.5}] [expr {$middle + 0.5}]
     label outn c metal5
 
-    # vg is labelled here so that benches reach it by the schematic's name
+    # vg, the pair's gate bias, is a port for the fine control
     lassign [dict get $::xco_pair_geometry vg] x1 y1 x2 y2
     xco_core_rect m3 [expr {$pair_left + $x1}] $y1 [expr {$pair_left + $x2}] $y2
     label vg c metal3
 
     set index 0
-    foreach net {outp outn vrep code0 code1 code2 code3 code4 code5 vss} {
+    foreach net {outp outn vrep vg code0 code1 code2 code3 code4 code5 vss} {
         port $net make [incr index]
     }
 

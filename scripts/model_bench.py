@@ -134,6 +134,7 @@ def tran_deck(env, code, stop_us):
     lines += [f".include {ROOT / 'cells/gentle_tank.spice'}",
               f".include {ROOT / 'benches/common.spi'}",
               f".include {ROOT / 'benches/static_code.spi'}",
+              f".include {ROOT / 'benches/fine_mid.spi'}",
               ".param tkick=15n",
               "vsrc src 0 pwl(0 0 5n 0 15n {vcore})", "",
               ".control", "save v(outp) v(outn)",

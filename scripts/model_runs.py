@@ -2,7 +2,7 @@ import re
 
 from runs import ROOT, RunError, figures, quoted
 
-CELLS = ["xco_core", "tank", "core_header", "lo_buffer", "lo_bias"]
+CELLS = ["xco_core", "tank", "core_header", "lo_buffer", "lo_bias", "fine_tune"]
 BENCH = "python3 scripts/model_bench.py"
 
 
