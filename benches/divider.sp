@@ -6,7 +6,7 @@ lo divider behind the buffer and its bias, tank nodes driven by a growing sine
 .param wlo={6.283185307179586*flo*1e6}
 
 xbuffer outp outn lo_p lo_n vcm tailp tailn vdd vss lo_buffer
-xbias iref en vrep vcm tailp tailn vdd vss lo_bias
+xbias iref en vrep vcm tailp tailn ifine vdd vss lo_bias
 xdiv lo_p_div lo_n_div en lo_div vdd vss lo_divider
 
 * input current of the divider a side
@@ -18,6 +18,9 @@ cmix_p lo_p vss 100f
 cmix_n lo_n vss 100f
 cwire_lop lo_p vss 10f
 cwire_lon lo_n vss 10f
+
+* fine control's reference leg, fed from vdd here
+rfine vdd ifine 10k
 
 * replica feed into a resistor near the replica's drain voltage
 xrrep vrep vss vss sky130_fd_pr__res_high_po w=0.35 l=3
