@@ -35,22 +35,49 @@ while searching > 0
   set vd_s = $&vd_pair
 
   * resonance on a 10 MHz grid, then on the 1 MHz grid around it
+  * resonance where Im Y first changes sign, linear between grid points as meas does;
+  * a grid with no resonance in it counts as a point without start-up
   ac lin 36 250meg 600meg
   let yd = 1/(v(outp)-v(outn))
   let ydi = imag(yd)
-  meas ac fcoarse when ydi=0
-  let fband = floor(fcoarse/1e6 - 5)*1e6
-  let fband_end = fband + 10e6
-  ac lin 11 $&fband $&fband_end
-  let yd = 1/(v(outp)-v(outn))
-  let ydi = imag(yd)
-  let ydr = real(yd)
-  let yt = 1/(v(tref_p)-v(tref_n))
-  let ytr = real(yt)
-  meas ac fres when ydi=0
-  meas ac gres find ydr at=fres
-  meas ac gtank find ytr at=fres
-  let gnow = gres
+  let fr = real(frequency)
+  let fcoarse = -1
+  let k = 1
+  while k < length(ydi)
+    if ydi[k-1]*ydi[k] <= 0
+      if ydi[k-1] <> ydi[k]
+        let fcoarse = fr[k-1] + (fr[k] - fr[k-1])*ydi[k-1]/(ydi[k-1] - ydi[k])
+        break
+      end
+    end
+    let k = k + 1
+  end
+  let gnow = 1
+  if fcoarse > 0
+    let fband = floor(fcoarse/1e6 - 5)*1e6
+    let fband_end = fband + 10e6
+    ac lin 11 $&fband $&fband_end
+    let yd = 1/(v(outp)-v(outn))
+    let ydi = imag(yd)
+    let ydr = real(yd)
+    let yt = 1/(v(tref_p)-v(tref_n))
+    let ytr = real(yt)
+    let fr = real(frequency)
+    let k = 1
+    while k < length(ydi)
+      if ydi[k-1]*ydi[k] <= 0
+        if ydi[k-1] <> ydi[k]
+          let x = ydi[k-1]/(ydi[k-1] - ydi[k])
+          let fres = fr[k-1] + (fr[k] - fr[k-1])*x
+          let gres = ydr[k-1] + (ydr[k] - ydr[k-1])*x
+          let gtank = ytr[k-1] + (ytr[k] - ytr[k-1])*x
+          let gnow = gres
+          break
+        end
+      end
+      let k = k + 1
+    end
+  end
   if gnow < 0
     let above = index
     let vabove = vs
