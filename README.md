@@ -1,6 +1,6 @@
 # gentle-tank
 
-gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a medical implant, on SKY130. A tail-less cross-coupled pair of native devices (nfet_03v3_nvt) runs from a core rail of 100 to 200 mV fed at the centre tap of a lumped tank, after the ultra-low-voltage oscillator of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II). The gates are cross-coupled through MIM capacitors and biased from a native replica, so the pair keeps its inversion level over the corners. A 6-bit MIM bank on each drain trims the frequency, an AC-coupled buffer on the 1.8 V rail drives the mixer, a divider turns the buffer output into lo_div, a 1.8 V clock at a quarter of the LO for the frequency lock's counter, and a small control block (tank_ctrl) loads the code and sequences the enable. A real-number SystemVerilog model of the whole LO serves longer system runs.
+gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a medical implant, on SKY130. A tail-less cross-coupled pair of native devices (nfet_03v3_nvt) runs from a core rail of 100 to 200 mV fed at the centre tap of a lumped tank, after the ultra-low-voltage oscillator of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II). The gates are cross-coupled through MIM capacitors and biased from a native replica, so the pair keeps its inversion level over the corners. A 6-bit MIM bank on each drain trims the frequency, and a 9-bit fine control between the trim codes, for the frequency lock, moves the pair's gate bias in the upper half of its code and a native varactor on each drain in the lower half. An AC-coupled buffer on the 1.8 V rail drives the mixer, a divider turns the buffer output into lo_div, a 1.8 V clock at a quarter of the LO for the frequency lock's counter, and a small control block (tank_ctrl) loads the code and sequences the enable. A real-number SystemVerilog model of the whole LO serves longer system runs.
 
 ```
  vcore --10R--[core_header]-- ct ---------+
@@ -12,8 +12,9 @@ gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a m
                                   +---[xco_pair]---+--------------+    = xco_core (drawn)
                                   |      vrep (replica feed)
                              [lo_buffer] <---- [lo_bias] <---- iref 10 uA
-                                  |      |
-                                lo_p    lo_n   (100 fF each, mixer)
+                                  |      |         | 5 uA
+                                lo_p    lo_n   [fine_tune] <---- fine[8:0]
+                                  |      |     vg (upper half), varactors on outp/outn (lower half)
                                   |      |
                                  [lo_divider] --> lo_div (LO / 4)
 
@@ -60,7 +61,7 @@ All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` m
 
 The divider rows come from `signoff sim` runs of the lo, divider, power_blocks and disabled benches on revision 366c9ad, which adds the divider, not from a CI run. In those runs the divider moves three rows above: the total power is 0.741 mW at tt, the supply current with en low 0.132 uA at ff_hot, and the smallest output of the whole circuit at 100 mV is 571.9 mV at code 32 (tt) and 498.7 mV over codes 0 and 63 (ff_hot, code 0). The planted divider fault (second flop clocked from the wrong phase) fails the divider bench's edge row at every corner in a `signoff sim` run of the patched sources, and its [[fault]] entry has not yet run in a whole `signoff run`. The datasheet's Divider section gives every corner.
 
-signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, and a note on the labels that signoff prints.
+signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, the fine control, which is not drawn yet, and a note on the labels that signoff prints. The table predates the fine control; its own figures, and the rows above rerun with it at mid-range, are in the datasheet.
 
 ## Commands
 
@@ -86,7 +87,7 @@ signoff prints the transistor rows as met "on the schematic", because the blocks
 
 `.ci/run` installs what the tests use and runs the steps of `make test` one at a time. It prints the processor time (user plus system, children included) and the wall time of each step and of the whole run, because CI must fit 11,500 s of processor time, the 120 minutes of a machine with 2 cores. `make bench-time` then splits the signoff runs by bench. Each ngspice run has one thread and signoff runs no more of them than it has cores, so a deck run's wall time, from its `run.log.cmd` to its `run.log`, is its processor time. The model and logic benches run simulations side by side and leave their own processor time in `cpu_seconds.txt`.
 
-The make targets that simulate draw the core and build the logic's netlist when these are missing or older than their sources, so they run from a fresh clone. `make crossings`, `trim-check`, `trim-mismatch`, `model-check`, `strap-vmin` and `lo-logic-cells` take longer than CI and are run by hand, and their records are kept in `doc/` or named in the datasheet. The checks of settled records (`make trim-check`, `make model-check`) take `JOBS=N` to cap the simulations that run at once.
+The make targets that simulate draw the core and build the logic's netlist when these are missing or older than their sources, so they run from a fresh clone. `make crossings`, `trim-check`, `trim-mismatch`, `model-check`, `strap-vmin`, `lo-logic-cells`, `fine-check`, `fine-memory` and `fine-mismatch` take longer than CI and are run by hand, and their records are kept in `doc/` or named in the datasheet. The checks of settled records (`make trim-check`, `make model-check`) take `JOBS=N` to cap the simulations that run at once.
 
 ## Tools
 

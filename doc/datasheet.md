@@ -6,11 +6,27 @@ gentle-tank is a 402 to 405 MHz local oscillator for a MICS implant transceiver 
 
 The pair starts where its net negative conductance first exceeds the tank, switch and bias losses. In the notation of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II) this is VDD >= phi_t ln[1 + (n / k)(1 + G_P / g_md)], with k the gate coupling ratio. The gates are therefore not tied to the drains. Each gate is cross-coupled to the opposite drain through an 8 pF MIM capacitor (nine 21 um plates, k near 0.92) and biased through about 10 kOhm of res_high_po from vg. vg comes from a native replica at a fifth of the pair's width, fed 30 uA from lo_bias, whose gate is taken from a divider of about 7k over 3.5k from its drain so that it stays saturated. The replica holds the pair near the same inversion level at every corner, and the low resistances let the gates recover from the charge that a rail step couples onto them with a time constant of about 80 ns.
 
-Each drain carries a trim bank of one fixed 4.95 um MIM plate and six binary-weighted branches of 1.66 um unit MIM cells, each branch switched to vss by nfet_01v8 devices of 1.5 um a unit. Code 0 is the highest frequency and code 63 the lowest. The open branches' bottom plates have no DC path.
+Each drain carries a trim bank of one fixed 4.10 um MIM plate and six binary-weighted branches of 1.66 um unit MIM cells, each branch switched to vss by nfet_01v8 devices of 1.5 um a unit. Code 0 is the highest frequency and code 63 the lowest. The open branches' bottom plates have no DC path. The fixed plate was 4.95 um before the fine control's varactors joined the tank nodes, and was cut by what they add at mid-range.
 
 The tank drives an AC-coupled nfet_01v8 differential pair on the 1.8 V rail through 590 fF coupling capacitors, with split 150 uA tails, a 150 Ohm degeneration resistor between the sources and 2.8 kOhm res_high_po loads. lo_bias derives the tails from the 10 uA reference through cascoded nMOS mirrors, the replica feed through a cascoded pMOS mirror and the buffer input common mode from a divider. With en low the header opens, the mirrors are off and vrep and vcm are pulled to vss.
 
 lo_divider (`cells/lo_divider.spice`, 34 devices) turns the buffer outputs into a 1.8 V clock and divides it by 4 into lo_div for tank_ctrl's counter. N = 4 keeps the counter between 90 and 113 MHz, which sky130_fd_sc_hd closes at the slow corner, while a count of the 16,384-cycle reference window still resolves 5.86 kHz of LO. The input is a pair of 1 um nfet_01v8 devices on the buffer's output common mode (1.14 to 1.61 V over the corners), with a 0.42 x 3 um tail in triode from en. Their diode loads are mirrored into one push-pull node, sq, so that sq swings from rail to rail and both inputs see the same load of about 1.3 fF. The source mirror is 2:1 and the sink mirror 1.2:1, so that with no LO sq rests above the clock inverter's threshold. An inverter drives clk into two true-single-phase-clock flops, which with the output inverter form a Johnson counter. lo_div therefore changes on a single clk edge, and its duty cycle is 50 % whatever the duty of clk. With en low the tail is off, sq is pulled to vdd, clk rests low and both flop outputs are pulled high, so every node is static, lo_div is low and the divider draws only leakage.
+
+## Fine control
+
+The fine control (`cells/fine_tune.spice`) moves the frequency between the trim codes in 511 steps, from nine 1.8 V pins, fine0 to fine8, for the frequency lock. Code 0 is the highest frequency and code 511 the lowest, as for the trim code. The upper half of the code (fine8 high) sources a current into vg, the pair's gate bias, which raises the pair's inversion level and its capacitance. The lower half biases a native varactor on each tank node (nfet_03v3_nvt, 9 um by 0.5 um, gate on the tank, channel on vx), which is inverted with vx at 0 and depletes as vx rises towards 0.9 V. The current into vg cannot make a lower half of its own, because vg sits 2 to 50 mV above vss, where no current sink works, and the replica, which runs in triode at ff_hot, holds vg near a third of its drain voltage whatever its feed (doc/failures.md). At code 255 the block neither draws from nor injects into the core, and at 256 it adds one unit of current to vg, so mid-range keeps the pair's bias within 0.03 mV of the core without the block.
+
+Both halves come from one converter of 256 units of 13 nA. Every unit is a 2 um by 8 um pfet_01v8 in weak inversion, copied from a 5 uA leg of lo_bias into a diode of 384 units, because the kit's model moves the threshold with the drawn width and cells of different widths do not keep their ratios. Three segments of 64 units follow a 2-bit thermometer of fine7 and fine6, and six binary cells of 1 to 32 units follow fine0 to fine5. Each cell steers its current either to dac_on, when its bit or segment is set, or to dac_off, so no cell node floats and the reference never sees the code. In the upper half dac_on feeds vg through an nMOS switch and dac_off goes to vss. In the lower half dac_on goes to vss and dac_off feeds vx through a transmission gate, and a 270 kOhm res_high_po holds vx to vss with 35 fF of MIM decoupling. vx therefore falls from about 0.9 V at code 0 to 0 at code 255, while the current into vg rises from one unit at 256 to 256 units (3.3 uA) at 511.
+
+| Code | fine8 | Current into vg | vx |
+|---|---|---|---|
+| 0 | 0 | 0 | 255 units through 270 kOhm, about 0.9 V |
+| 1 to 254 | 0 | 0 | 255 less the code, in units |
+| 255 | 0 | 0 | 0 |
+| 256 | 1 | 1 unit | 0 |
+| 257 to 511 | 1 | 1 unit more than the code less 256 | 0 |
+
+With en low the lo_bias leg is off, so the converter carries nothing, and vx and the current into vg are zero. The decoder is static CMOS on vdd. The block adds 15 uW at tt (the 5 uA leg and 3.3 uA of cells, which flow at every code), and its 49 devices and the nine kit drivers of its pins make a transient of the whole circuit about 55 % slower (doc/failures.md). The block is a schematic, and its varactors must be drawn into xco_core with both sides mirrored (`signoff/pending`). Until then the top level adds an estimated 2 fF of wiring a side for them.
 
 ## Control logic
 
@@ -33,6 +49,7 @@ The logic is synthesised with Yosys onto sky130_fd_sc_hd cells (41 cells) for th
 | vdd, vss | in | 1.8 V within 10 %, 0 V | buffer, bias, switches |
 | iref | in | 10 uA into the pin | bias reference |
 | code0 to code5 | in | 1.8 V CMOS | trim, code 63 is the lowest frequency |
+| fine0 to fine8 | in | 1.8 V CMOS | fine control, code 511 is the lowest frequency, 256 is mid-range |
 | en | in | 1.8 V CMOS | header, bias and buffer |
 | lo_p, lo_n | out | at least 200 mV peak differential | mixer input, 100 fF a side |
 | lo_div | out | 1.8 V CMOS, LO / 4, low with en low | tank_ctrl's counter |
@@ -204,6 +221,8 @@ The lo bench drives code and en through tank_ctrl. The 24 MHz clock comes from a
 The trim bench runs one transient a corner. Code 0 runs for 1.6 us, then the code counts up every 200 ns through the PDK's buffers, and the frequency of each code is taken from the rising zero crossings in the last 50 ns of its step. `make trim-check` compares these readings with records that hold one code for 4.2 us (doc/trim_check.md).
 
 Every transient that reads a frequency steps at most 40 ps, and those that read none (the confirming transient of vmin, start-up, and the disabled currents, where nothing oscillates) at most 80 or 200 ps. Transients use the KLU solver, and the .noise analysis of the phase-noise bench keeps the default sparse solver, which KLU breaks.
+
+The fine-step bench (`benches/fine_step.sp`, read by `scripts/fine_steps.py`) cannot hold a settled transient at each of the 512 codes. It takes vg and vx at every code from one dc sweep of the whole circuit, in which a voltage stands for the code and behavioural sources set each pin's 1.8 V level ahead of the 1k and the kit driver, at reltol 1e-5 and vntol 1e-9 (about 0.3 uV at vg, where a code moves vg by about 30 uV), with a 1e12 Ohm shunt on every node. One transient then starts from the operating point with the rail up, holds code 0 to 0.6 us, codes 64, 128, 192 and 256 for 200 ns each and code 511 for 600 ns, at an 80 ps step with KLU, and reads each plateau's frequency over its last 100 ns. The upper half moves vg alone and the lower half vx alone, so the frequency at every code is the mid-range value plus a term linear in vg through codes 256 and 511 and a monotone cubic in vx through the lower plateaus. A step is the fall in frequency from a code to the next. The bench also prints each plateau's drift, the second half of its window less the first. `make fine-check` compares its steps with records that hold each code of the largest carries from the operating point (doc/fine_check.md).
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A .noise analysis at the 200 mV operating point gives the equivalent noise current density across the tank, i_n. The transient gives the frequency f0 and the differential amplitude V. The estimate is L(df) = 10 log10(i_n^2 |Z|^2 / V^2) with |Z| = R_p f0 / (2 Q df), R_p = 4.06 kOhm differential and Q = 7.7. It uses the noise of the oscillator at rest, not its cyclostationary noise.
 

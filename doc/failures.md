@@ -69,3 +69,27 @@ Flops and clock inverter at L = 0.5 um cut the time points that the transient re
 ## Divider cost in every whole-circuit transient
 
 With minimum-length flops and a clkbuf_2 as its load, the first divider made one lo run at tt, code 32, 150 mV take 117 s of CPU against 75.5 s without it, measured one after the other. ngspice's statistics gave 1982 rejected time points against 11, and 28 % more Newton iterations. The flops at 0.3 um and a clkbuf_1 as the counter's clock input (2.1 fF against 2.2 fF, four devices against six) cut the rejected time points to about 770 and the iterations to 22 % more than without the divider. The rest is the 34 devices themselves, each of which the PDK models with internal body nodes (211 more circuit equations), and the iterations of their switching. Flops at 0.5 um saved about 3 % more of a run in 0.6 us runs, and flops with the clock inverter at 0.5 um failed at ss_cold (above).
+
+## Fine control not centred on the gate bias
+
+The first fine control was a current DAC into vg alone, set to today's vg at mid-range by trimming the replica feed. At ff_hot the replica runs in triode with its drain near 24 mV, and the divider holds vg near a third of it. An ideal current into vrep moved vg by only 0.29 mV/uA there, against 2.43 mV/uA into vg (1.27 against 1.9 mV/uA at ss_cold), and 4 uA less feed lowered vg from 8.55 to 7.41 mV only (operating points of the whole circuit with ideal sources at vg and vrep, in a temporary deck outside the project). A DAC can only source current into vg, because no current sink works at 2 to 50 mV, so with the mid-range current taken out of the feed vg could not fall more than about 1 mV below today's at ff_hot. A search over the divider, the feed and the replica width on the replica's curves from ngspice (a script outside the project) centred tt and ss_cold and kept vg at full scale below 17.5 mV at ff_hot (a minimum supply of about 74.3 mV) with at most 2.0 to 2.15 MHz of range at ff_hot, code 63, and needed a divider of about 50k over 5k, which slows the gates' recovery after a rail step. The lower half of the code therefore moves a native varactor a side instead, and the current into vg makes only the upper half, starting from today's bias.
+
+## Fine reference leg off by a factor of two
+
+A 0.5 uA leg of lo_bias, 0.5 um wide against the reference's 5 um fingers, gave 1.11, 0.77 and 0.48 uA at ff_hot, tt and ss_cold (operating points of lo_bias with the fine control, a temporary deck), so the DAC's full scale would have moved with the corner. The narrow devices' thresholds differ from the reference's, and the low-voltage cascode then sets a different drain voltage on the bottom device. The leg is now 5 uA with the reference's finger width and gives 5.10, 5.01 and 4.91 uA, and the DAC's diode takes it into 384 units.
+
+## Fine steps broken by cells of different widths
+
+The first DAC drew each cell as one device, 2 to 128 um wide at L = 8 um. At ff_hot, code 63, the one-unit cell carried 30 nA and the two-unit cell 40 nA against 15.6 and 31 nA (vx steps of the fine-step bench), and every carry stepped the wrong way, by 12 kHz from fine code 447 to 448. The model moves the threshold with the drawn width, which in weak inversion changes the current by tens of percent. Every cell and the reference are now copies of one 2 um by 8 um unit.
+
+## Fine control slowed every transient
+
+With a 3-bit thermometer decoder and complementary switch drives, the fine control had 102 devices, and with the nine kit drivers of its pins a 1.6 us transient of the whole circuit took 128 s against 62 s without them (tt, code 32, 40 ps step with KLU, a temporary deck). A 2-bit thermometer and switches whose type follows the voltage they pass (nMOS to vg and vss, pMOS to the varactor bias) need no complement of any bit, and leave 49 devices. The same transient then takes 96 s.
+
+## Varactor bias too slow for the plateaus
+
+With 100 fF on the varactor bias, its 270 kOhm feed settled in about 40 ns, and at ff_hot, code 63, the frequency of the fine-step bench's lower plateaus still moved by up to 59 kHz from the 100 ns before their windows to the windows. The capacitor is now 4 um square (about 35 fF).
+
+## Dc sweep in gmin stepping
+
+The fine-step bench's dc sweep of 512 codes took about 120 s at ff_hot, because every point fell back to gmin stepping (about 230 iterations a point). The circuit has nodes with no DC path but leakage, such as the inner node of two series devices that are both off. A shunt of 1e12 Ohm on every node, 20 fA at vg, removed the gmin stepping and cut the sweep to about 40 s.
