@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 DEVICE_CORNERS := tt:tt:27 ss_cold:ss:0 ff_hot:ff:70
 
-.PHONY: all test unit layout layout-png plots signoff configs sim device-op crossings trim-check trim-mismatch strap-vmin fine-check fine-memory fine-mismatch clean
+.PHONY: all test unit layout layout-png plots signoff configs sim device-op crossings trim-check trim-mismatch strap-vmin fine-check fine-memory fine-mismatch solver-check clean
 
 # the drawn core and the logic's netlist, which every transistor bench simulates
 GDS := build/layout/xco_core.gds
@@ -83,6 +83,10 @@ device-op:
 # trim bench against settled single-code records, lo and pnoise against 4.2 us records
 trim-check: $(GDS) $(LOGIC)
 	$(PYTHON) scripts/trim_check.py $(if $(JOBS),--jobs $(JOBS))
+
+# committed benches against copies without device bypass and at a 40 ps step
+solver-check: $(GDS) $(LOGIC)
+	$(PYTHON) scripts/solver_check.py $(if $(JOBS),--jobs $(JOBS))
 
 # vmin, trim and lo at the crossings of the specification's ranges
 crossings: $(GDS) $(LOGIC)

@@ -14,8 +14,11 @@ ren_step en_step en_in 10
 
 .control
 save v(outp) v(outn)
+* the 80 ps step reads every frequency about 0.3 % low, the same at every time,
+* so the settling against the final frequency does not see it (doc/solver_check.md)
 option klu
-tran 40p 2u 0 40p
+option bypass=1
+tran 80p 2u 0 80p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -11,8 +11,11 @@ vsrc src 0 pwl(0 0 {tstep} 0 {tstep+10n} {vcore})
 
 .control
 save v(outp) v(outn)
+* the 80 ps step reads every frequency about 0.3 % low, the same at every time,
+* so the settling against the final frequency does not see it (doc/solver_check.md)
 option klu
-tran 40p 2u 0 40p
+option bypass=1
+tran 80p 2u 0 80p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -7,8 +7,10 @@ vsrc src 0 pwl(0 0 5n 0 15n {vcore})
 
 .control
 save v(lo_p) v(lo_n) v(lo_div) v(outp) v(outn) v(src) v(vdd) i(vsrc) i(vvdd)
+* no row reads the frequency here, so the step is 80 ps (doc/solver_check.md)
 option klu
-tran 40p 1.4u 0 40p
+option bypass=1
+tran 80p 1.4u 0 80p
 let ptot = -v(vdd)*i(vvdd) - v(src)*i(vsrc)
 let lo_p = v(lo_p)
 let lo_n = v(lo_n)

@@ -11,8 +11,9 @@ vsrc src 0 pwl(0 0 {tstep} 0 {tstep+10n} {vcore})
 
 .control
 save v(outp) v(outn)
-* no frequency is read, so the step is twice the 40 ps of the frequency benches
+* no frequency is read, so the step is 80 ps
 option klu
+option bypass=1
 tran 80p 1.2u 0 80p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale

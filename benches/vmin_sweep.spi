@@ -151,6 +151,7 @@ let vconf = vmin + 0.003
 alter vsrc dc = $&vconf
 save v(outp) v(outn)
 option klu
+option bypass=1
 tran 80p 600n 0 80p
 let vdiff = v(outp)-v(outn)
 meas tran amp_early max vdiff from=2n to=8n
