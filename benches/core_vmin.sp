@@ -7,10 +7,14 @@ minimum start-up supply of the core alone, with the tank model
 
 .subckt core_fixture vcore vdd vss code0 code1 code2 code3 code4 code5 outp outn
 xtank outp outn vcore tank
-xcore outp outn vrep vg code0 code1 code2 code3 code4 code5 vss xco_core
+xcore outp outn vrep vg vx code0 code1 code2 code3 code4 code5 vss xco_core
 
 * replica feed, about 30 uA as lo_bias gives it
 rfeed vdd vrep 57k
+
+* varactor bias as fine code 256 leaves it: no current, fine_tune's resistor and decoupling
+xrx vx vss vss sky130_fd_pr__res_high_po w=0.35 l=270
+xcx vx vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends core_fixture
 
 xdut vcore vdd vss code0 code1 code2 code3 code4 code5 outp outn core_fixture

@@ -1,17 +1,23 @@
-fine control's load on each tank node, small-signal at 403 MHz in the whole circuit
-* the blocks are wired as in cells/gentle_tank.spice, with a 0 V sense source in each of
-* the fine control's tank pins
+fine control's varactor load on each tank node, small-signal at 403 MHz in the whole circuit
+* the blocks are wired as in cells/gentle_tank.spice
 .include benches/static_code.spi
 .include benches/fine_code.spi
 
 xheader vcore ct en vss core_header
 xtank outp outn tank_ct tank
-xcore core_p core_n vrep vg code0 code1 code2 code3 code4 code5 vss xco_core
+xcore core_p core_n vrep vg vx code0 code1 code2 code3 code4 code5 vss xco_core
 xbuffer outp outn lo_p lo_n vcm tailp tailn vdd vss lo_buffer
 xbias iref en vrep vcm tailp tailn ifine vdd vss lo_bias
-xfine fine_p fine_n vg ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss fine_tune
-vsense_p outp fine_p 0
-vsense_n outn fine_n 0
+xfine vg vx ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss fine_tune
+
+* The varactors are drawn inside the core, whose extraction is flat, so a copy of each,
+* sized as in cells/xco_core.spice, reads the device's admittance at the circuit's
+* operating point behind a 0 V sense source. The copies draw no DC current, so they leave
+* that point as it is; the drawn wiring comes from the extraction.
+xprobe_p vx fine_p vx vss sky130_fd_pr__nfet_03v3_nvt w=9 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+xprobe_n vx fine_n vx vss sky130_fd_pr__nfet_03v3_nvt w=9 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+vsense_p core_p fine_p 0
+vsense_n core_n fine_n 0
 rstrap_ct ct tank_ct 0.1
 rstrap_p core_p outp 0.2
 rstrap_n core_n outn 0.2
@@ -49,14 +55,15 @@ itest outn outp dc 0 ac 1
 
 .control
 op
+let vx_mv = v(vx)*1000
+print vx_mv
 ac lin 1 403meg 403meg
-let yp = i(vsense_p)/v(outp)
-let yn = i(vsense_n)/v(outn)
+let yp = i(vsense_p)/v(core_p)
+let yn = i(vsense_n)/v(core_n)
 let c_p_ff = imag(yp)/(2*pi*403e6)*1e15
 let c_n_ff = imag(yn)/(2*pi*403e6)*1e15
 let g_p_us = real(yp)*1e6
 let g_n_us = real(yn)*1e6
-let vx_mv = v(xfine.vx)*1000
 print c_p_ff c_n_ff g_p_us g_n_us
 .endc
 .end

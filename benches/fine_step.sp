@@ -40,7 +40,7 @@ rfine8 fine_src8 fine_in8 1k
 option reltol=1e-5 vntol=1e-9 abstol=1e-14 rshunt=1e12
 dc vfcode 0 511 1
 let vg = v(xdut.vg)
-let vx = v(xdut.xfine.vx)
+let vx = v(xdut.vx)
 let code = v(fcode)
 set wr_singlescale
 set wr_vecnames

@@ -6,15 +6,13 @@
 
 xheader vcore ct en vss core_header
 xtank tankp tankn ct tank
-xcore corep coren vrep vg code0 code1 code2 code3 code4 code5 vss xco_core
+xcore corep coren vrep vg vx code0 code1 code2 code3 code4 code5 vss xco_core
 xbuffer bufp bufn lo_p lo_n vcm tailp tailn vdd vss lo_buffer
 xbias iref en vrep vcm tailp tailn ifine vdd vss lo_bias
 
-* the fine control's varactors sit on the core's side of the sense sources, so the
-* fitted pair capacitance includes them as the core would once they are drawn
-xfine corep coren vg ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss fine_tune
-cwire_varp corep vss 2f
-cwire_varn coren vss 2f
+* the varactors are drawn in the core, on its side of the sense sources, so the fitted
+* pair capacitance includes them
+xfine vg vx ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss fine_tune
 
 * sense sources, positive current into each block
 vsense_tp outp tankp 0

@@ -8,18 +8,16 @@ supply power of each block, whole circuit at 150 mV
 
 xheader vcore ct en vss core_header
 xtank outp outn tank_ct tank
-xcore core_p core_n vrep vg code0 code1 code2 code3 code4 code5 vss xco_core
+xcore core_p core_n vrep vg vx code0 code1 code2 code3 code4 code5 vss xco_core
 xbuffer outp outn lo_p lo_n vcm tailp tailn vdd_buffer vss lo_buffer
 xbias iref en vrep vcm tailp tailn ifine vdd_bias vss lo_bias
-xfine outp outn vg ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd_bias vss fine_tune
+xfine vg vx ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd_bias vss fine_tune
 xdivider lo_p lo_n en lo_div vdd_divider vss lo_divider
 rstrap_ct ct tank_ct 0.1
 rstrap_p core_p outp 0.2
 rstrap_n core_n outn 0.2
 cwire_lop lo_p vss 10f
 cwire_lon lo_n vss 10f
-cwire_varp outp vss 2f
-cwire_varn outn vss 2f
 
 * supplies, reference and mixer load as in benches/common.spi
 rsrc src vcore 10

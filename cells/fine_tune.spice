@@ -1,8 +1,8 @@
-.subckt fine_tune outp outn vg ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss
+.subckt fine_tune vg vx ifine fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 vdd vss
 * The upper half (fine8 high) sources current into the pair's gate bias vg. No current
-* sink works at vg (2 to 50 mV), so the lower half moves a varactor a side instead. A
-* unit cell on fine8 adds one unit to vg in the upper half, so that 255 to 256 is a step
-* too; at 255 the block neither draws from nor injects into the core.
+* sink works at vg (2 to 50 mV), so the lower half biases the core's two varactors
+* through vx instead. A unit cell on fine8 adds one unit to vg in the upper half, so that
+* 255 to 256 is a step too; at 255 the block neither draws from nor injects into the core.
 
 * reference, 5 uA from lo_bias into 384 units; the 2 um by 8 um unit keeps its 13 nA
 * in weak inversion with about 3 % mismatch, and every cell is made of that unit because
@@ -72,14 +72,8 @@ xoff_vxn dac_off fine8_b vx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xoff_vxp dac_off fine8 vx vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * varactor bias, about 270k: the 255 units (3.3 uA) at code 0 give 0.9 V, past the varactors'
-* knee at every corner; the cap returns their common-mode current and keeps the
-* time constant near 20 ns
+* knee at every corner; the cap returns their common-mode current and, with the 25 fF of
+* vx wiring drawn in the core, keeps the time constant near 20 ns
 xrx vx vss vss sky130_fd_pr__res_high_po w=0.35 l=270
-xcx vx vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
-
-* native varactors, gate on the tank and channel on vx: inverted with vx at 0 (14.5 fF
-* small-signal, 17 fF in the running swing), depleted to a third above 0.6 V; L = 0.5 um
-* is the native's depletion bin, so that vx = 0 inverts them at every corner
-xvarp vx outp vx vss sky130_fd_pr__nfet_03v3_nvt w=9 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
-xvarn vx outn vx vss sky130_fd_pr__nfet_03v3_nvt w=9 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+xcx vx vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=1 m=1
 .ends fine_tune

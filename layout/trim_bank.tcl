@@ -189,6 +189,8 @@ proc trim_bank_draw {} {
         apply $via via2 [expr {$spine_x0 + 0.2}] $y
     }
     apply $rect m3 $spine_x0 0 [expr {$spine_x0 + 0.4}] [expr {$array_top + $row_gap / 2 + 0.2}]
+    set top_shield [list [expr {$array_x + $unit_m3_x0}] [expr {$spine_x0 + 0.4}] \
+        [expr {$array_y + $rows * $row_pitch - $row_gap / 2}]]
 
     # switches, each shifted until its drain bar meets a bit line window
     set cursor 1.0
@@ -340,6 +342,6 @@ proc trim_bank_draw {} {
     box values 0 0 0 0
     puts [format "trim_bank: %.2f x %.2f um" $strap_x1 $height]
     set ::trim_bank_geometry [dict create code_x $code_pins \
-        tap [list [expr {$tap_x0 + 0.1}] [expr {$tap_x1 - 0.1}]]]
+        tap [list [expr {$tap_x0 + 0.1}] [expr {$tap_x1 - 0.1}]] top_shield $top_shield]
     return trim_bank
 }

@@ -1,6 +1,7 @@
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir xco_pair.tcl]
 source [file join $layout_dir trim_bank.tcl]
+source [file join $layout_dir varactor.tcl]
 
 proc xco_core_rect {layer x1 y1 x2 y2} {
     set corners {}
@@ -9,6 +10,12 @@ proc xco_core_rect {layer x1 y1 x2 y2} {
     }
     box values {*}$corners
     if {$layer ne ""} {paint $layer}
+}
+
+# a rectangle and its mirror image about the core's axis
+proc xco_core_mirrored {layer width x1 y1 x2 y2} {
+    xco_core_rect $layer $x1 $y1 $x2 $y2
+    xco_core_rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
 }
 
 proc xco_core_via {cut x y} {
@@ -42,6 +49,7 @@ proc xco_core_place {cell name x y {flip 0}} {
 proc xco_core_draw {} {
     xco_pair_draw
     trim_bank_draw
+    varactor_draw
     lassign [xco_core_size xco_pair] pair_x1 pair_y1 pair_x2 pair_y2
     lassign [xco_core_size trim_bank] bank_x1 bank_y1 bank_x2 bank_y2
     foreach value [list $pair_x1 $pair_y1 $bank_x1 $bank_y1] {
@@ -60,6 +68,31 @@ proc xco_core_draw {} {
     xco_core_place trim_bank xbankp 0 0
     xco_core_place xco_pair xpair $pair_left 0
     xco_core_place trim_bank xbankn [expr {$pair_left + $pair_x2}] 0 1
+
+    # varactors above the banks, each with its gate stub half a micron into its drain strap
+    set var_x [expr {$pair_left + 0.5 - [dict get $::varactor_geometry stub_right]}]
+    set var_y [expr {$bank_y2 + 0.5 - [dict get $::varactor_geometry bottom]}]
+    getcell varactor child 0 0 parent ${var_x}um ${var_y}um
+    identify xvarp
+    getcell varactor h child 0 0 parent [expr {$width - $var_x}]um ${var_y}um
+    identify xvarn
+    select clear
+
+    # their ring taps down to the banks' top vss shields
+    lassign [dict get $::trim_bank_geometry top_shield] shield_left shield_right shield_y
+    lassign [dict get $::varactor_geometry vss_bar] bar_x1 bar_y1 bar_x2 bar_y2
+    xco_core_mirrored m1 $width [expr {$shield_right - 0.4}] [expr {$shield_y - 0.15}] \
+        $shield_right [expr {$var_y + $bar_y2}]
+    xco_core_mirrored m1 $width [expr {$shield_right - 0.4}] [expr {$var_y + $bar_y1}] \
+        [expr {$var_x + $bar_x1 + 0.3}] [expr {$var_y + $bar_y2}]
+
+    # vx up from each varactor and across the top edge, met2 under the straps
+    set vx_y [expr {$pair_y2 - 1.0}]
+    set vx_bottom [expr {$var_y + [dict get $::varactor_geometry vx_top] - 0.2}]
+    xco_core_mirrored m2 $width [expr {$var_x - 0.15}] $vx_bottom [expr {$var_x + 0.15}] [expr {$vx_y + 0.25}]
+    xco_core_rect m2 [expr {$var_x - 0.15}] [expr {$vx_y - 0.25}] [expr {$width - $var_x + 0.15}] [expr {$vx_y + 0.25}]
+    xco_core_rect "" [expr {$width / 2 - 0.25}] [expr {$vx_y - 0.25}] [expr {$width / 2 + 0.25}] [expr {$vx_y + 0.25}]
+    label vx c metal2
 
     # code bus under the core, one met3 track a bit
     set pins [dict get $::trim_bank_geometry code_x]
@@ -117,7 +150,7 @@ proc xco_core_draw {} {
     label vg c metal3
 
     set index 0
-    foreach net {outp outn vrep vg code0 code1 code2 code3 code4 code5 vss} {
+    foreach net {outp outn vrep vg vx code0 code1 code2 code3 code4 code5 vss} {
         port $net make [incr index]
     }
 

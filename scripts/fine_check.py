@@ -18,7 +18,9 @@ LOAD_DECK = "benches/fine_load.sp"
 LOAD_CORNERS = ["tt", "ss_cold", "ff_hot"]
 LOAD_CODES = [0, 255, 256, 511]
 LOAD_LIMITS = (20.0, 10.0)
-WIRE_FF = 2.0
+# drawn wiring of a varactor a side, outp to vx and to vss: the extracted core less that of
+# revision 4af48d8, before the varactors were drawn
+WIRE_FF = 2.73
 
 # the long bench doubles every plateau
 LONG = {"tfirst": ("0.6u", "1.2u"), "tstep": ("0.2u", "0.4u"), "stop": ("2.0u", "3.8u")}
@@ -153,9 +155,9 @@ def write_doc(results, sections, loads):
                   for c, a, da, l, h, dh in plateaus]
         lines.append("")
     lines += ["## Load on the tank", "",
-              f"The fine control's admittance at each tank pin (`{LOAD_DECK}`), small-signal at"
+              f"The varactors' admittance at each tank pin (`{LOAD_DECK}`), small-signal at"
               " 403 MHz in the whole circuit at its operating point, coarse code 32, with the"
-              f" {WIRE_FF:g} fF a side of estimated wiring that the top level adds. The limits"
+              f" {WIRE_FF:g} fF a side of drawn wiring that the core's extraction adds. The limits"
               f" are {LOAD_LIMITS[0]:g} fF and {LOAD_LIMITS[1] / 1000:g} mS a side. In the running"
               " swing the varactors' capacitance differs from this small-signal value; the"
               " datasheet gives the settled frequency with and without the block.", "",

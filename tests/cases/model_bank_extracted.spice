@@ -1,5 +1,5 @@
 * bank of one drain in the form of the extracted core, with lines the count must skip
-.subckt xco_core outp outn vrep code0 code1 code2 code3 code4 code5 vss
+.subckt xco_core outp outn vrep vg vx code0 code1 code2 code3 code4 code5 vss
 X2 outn vss sky130_fd_pr__cap_mim_m3_1 l=4.95 w=4.95
 X3 outp vss sky130_fd_pr__cap_mim_m3_1 l=4.95 w=4.95
 X10 outp xbankp_b0 sky130_fd_pr__cap_mim_m3_1 l=1.66 w=1.66
@@ -129,6 +129,7 @@ X133 outn xbankn_b5 sky130_fd_pr__cap_mim_m3_1 l=1.66 w=1.66
 X134 outp xbankp_b5 sky130_fd_pr__cap_mim_m3_1 l=1.66 w=1.66
 X135 outn xbankn_b5 sky130_fd_pr__cap_mim_m3_1 l=1.66 w=1.66
 X136 xpair_gn outp sky130_fd_pr__cap_mim_m3_1 l=21 w=21
+X137 vx outp vx vss sky130_fd_pr__nfet_03v3_nvt ad=1.305 pd=9.58 as=0 ps=0 w=4.5 l=0.5
 X0 xbankp_b5 code5 vss vss sky130_fd_pr__nfet_01v8 ad=0.2475 pd=1.83 as=0.2475 ps=1.83 w=1.5 l=0.15
 .ends
 .subckt tank outp outn ct

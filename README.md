@@ -7,14 +7,14 @@ gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a m
                    en                      |
                                   +-----[tank]-----+          code[5:0]
                                   |   104n   104n  |              |
-                                outp              outn    [trim_bank] x2
+                                outp              outn    [trim_bank], [varactor] x2
                                   |    Cc  X  Cc   |              |
                                   +---[xco_pair]---+--------------+    = xco_core (drawn)
                                   |      vrep (replica feed)
                              [lo_buffer] <---- [lo_bias] <---- iref 10 uA
                                   |      |         | 5 uA
                                 lo_p    lo_n   [fine_tune] <---- fine[8:0]
-                                  |      |     vg (upper half), varactors on outp/outn (lower half)
+                                  |      |     vg (upper half), vx to the core's varactors (lower half)
                                   |      |
                                  [lo_divider] --> lo_div (LO / 4)
 
@@ -61,7 +61,7 @@ All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` m
 
 The divider rows come from `signoff sim` runs of the lo, divider, power_blocks and disabled benches on revision 366c9ad, which adds the divider, not from a CI run. In those runs the divider moves three rows above: the total power is 0.741 mW at tt, the supply current with en low 0.132 uA at ff_hot, and the smallest output of the whole circuit at 100 mV is 571.9 mV at code 32 (tt) and 498.7 mV over codes 0 and 63 (ff_hot, code 0). The planted divider fault (second flop clocked from the wrong phase) fails the divider bench's edge row at every corner in a `signoff sim` run of the patched sources, and its [[fault]] entry has not yet run in a whole `signoff run`. The datasheet's Divider section gives every corner.
 
-signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, the fine control, which is not drawn yet, and a note on the labels that signoff prints. The table predates the fine control; its own figures, and the rows above rerun with it at mid-range, are in the datasheet.
+signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, the fine control's converter and decoder, which are not drawn yet (its varactors are drawn in the core), and a note on the labels that signoff prints. The table predates the fine control; its own figures, and the rows above rerun with it at mid-range, are in the datasheet.
 
 ## Commands
 
@@ -98,7 +98,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `gentle_tank.spice` |
-| `layout/` | Magic Tcl of the drawn core: the pair, the trim bank and xco_core, which places them |
+| `layout/` | Magic Tcl of the drawn core: the pair, the trim bank, the fine control's varactor and xco_core, which places them |
 | `rtl/` | tank_ctrl in SystemVerilog |
 | `model/` | the real-number model, its typical parameters and its own description |
 | `flow/` | the OpenROAD configuration and constraints of tank_ctrl |

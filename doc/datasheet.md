@@ -14,9 +14,9 @@ lo_divider (`cells/lo_divider.spice`, 34 devices) turns the buffer outputs into 
 
 ## Fine control
 
-The fine control (`cells/fine_tune.spice`) moves the frequency between the trim codes in 511 steps, from nine 1.8 V pins, fine0 to fine8, for the frequency lock. Code 0 is the highest frequency and code 511 the lowest, as for the trim code. The upper half of the code (fine8 high) sources a current into vg, the pair's gate bias, which raises the pair's inversion level and its capacitance. The lower half biases a native varactor on each tank node (nfet_03v3_nvt, 9 um by 0.5 um, gate on the tank, channel on vx), which is inverted with vx at 0 and depletes as vx rises towards 0.9 V. The current into vg cannot make a lower half of its own, because vg sits 2 to 50 mV above vss, where no current sink works, and the replica, which runs in triode at ff_hot, holds vg near a third of its drain voltage whatever its feed (doc/failures.md). At code 255 the block neither draws from nor injects into the core, and at 256 it adds one unit of current to vg, so mid-range keeps the pair's bias within 0.03 mV of the core without the block.
+The fine control (`cells/fine_tune.spice`) moves the frequency between the trim codes in 511 steps, from nine 1.8 V pins, fine0 to fine8, for the frequency lock. Code 0 is the highest frequency and code 511 the lowest, as for the trim code. The upper half of the code (fine8 high) sources a current into vg, the pair's gate bias, which raises the pair's inversion level and its capacitance. The lower half biases a native varactor on each tank node (nfet_03v3_nvt, 9 um by 0.5 um, gate on the tank, channel on vx, drawn in the core), which is inverted with vx at 0 and depletes as vx rises towards 0.9 V. The current into vg cannot make a lower half of its own, because vg sits 2 to 50 mV above vss, where no current sink works, and the replica, which runs in triode at ff_hot, holds vg near a third of its drain voltage whatever its feed (doc/failures.md). At code 255 the block neither draws from nor injects into the core, and at 256 it adds one unit of current to vg, so mid-range keeps the pair's bias within 0.03 mV of the core without the block.
 
-Both halves come from one converter of 256 units of 13 nA. Every unit is a 2 um by 8 um pfet_01v8 in weak inversion, copied from a 5 uA leg of lo_bias into a diode of 384 units, because the kit's model moves the threshold with the drawn width and cells of different widths do not keep their ratios. Three segments of 64 units follow a 2-bit thermometer of fine7 and fine6, and six binary cells of 1 to 32 units follow fine0 to fine5. Each cell steers its current either to dac_on, when its bit or segment is set, or to dac_off, so no cell node floats and the reference never sees the code. In the upper half dac_on feeds vg through an nMOS switch and dac_off goes to vss. In the lower half dac_on goes to vss and dac_off feeds vx through a transmission gate, and a 270 kOhm res_high_po holds vx to vss with 35 fF of MIM decoupling. vx therefore falls from about 0.9 V at code 0 to 0 at code 255, while the current into vg rises from one unit at 256 to 256 units (3.3 uA) at 511.
+Both halves come from one converter of 256 units of 13 nA. Every unit is a 2 um by 8 um pfet_01v8 in weak inversion, copied from a 5 uA leg of lo_bias into a diode of 384 units, because the kit's model moves the threshold with the drawn width and cells of different widths do not keep their ratios. Three segments of 64 units follow a 2-bit thermometer of fine7 and fine6, and six binary cells of 1 to 32 units follow fine0 to fine5. Each cell steers its current either to dac_on, when its bit or segment is set, or to dac_off, so no cell node floats and the reference never sees the code. In the upper half dac_on feeds vg through an nMOS switch and dac_off goes to vss. In the lower half dac_on goes to vss and dac_off feeds vx through a transmission gate, and a 270 kOhm res_high_po holds vx to vss with 9 fF of MIM decoupling beside the 25 fF that the drawn vx wiring has to vss. vx therefore falls from about 0.9 V at code 0 to 0 at code 255, while the current into vg rises from one unit at 256 to 256 units (3.3 uA) at 511.
 
 | Code | fine8 | Current into vg | vx |
 |---|---|---|---|
@@ -26,7 +26,7 @@ Both halves come from one converter of 256 units of 13 nA. Every unit is a 2 um 
 | 256 | 1 | 1 unit | 0 |
 | 257 to 511 | 1 | 1 unit more than the code less 256 | 0 |
 
-With en low the lo_bias leg is off, so the converter carries nothing, and vx and the current into vg are zero. The decoder is static CMOS on vdd. The block adds 15 uW at tt (the 5 uA leg and 3.3 uA of cells, which flow at every code), and its 49 devices and the nine kit drivers of its pins make a transient of the whole circuit about 55 % slower (doc/failures.md). The block is a schematic, and its varactors must be drawn into xco_core with both sides mirrored (`signoff/pending`). Until then the top level adds an estimated 2 fF of wiring a side for them.
+With en low the lo_bias leg is off, so the converter carries nothing, and vx and the current into vg are zero. The decoder is static CMOS on vdd. The block adds 15 uW at tt (the 5 uA leg and 3.3 uA of cells, which flow at every code), and its 49 devices and the nine kit drivers of its pins make a transient of the whole circuit about 55 % slower (doc/failures.md). The varactors are part of xco_core (`cells/xco_core.spice`), which takes vx as a port, and are drawn with it (see Layout). The converter and the decoder are a schematic, to be drawn beside lo_bias (`signoff/pending`).
 
 ## Control logic
 
@@ -72,7 +72,9 @@ The command bench `model` (`scripts/model_bench.py`) fits the parameters at each
 
 ## Layout
 
-The core (xco_core: the pair, the replica, the coupling capacitors, the gate resistors, the divider, the vg decoupling and both banks) is drawn by `layout/xco_core.tcl` with Magic's device generators, 322.15 x 81.85 um. The pair and the replica are interdigitated in one common-centroid row of 31 ten-micron units with a dummy at each end. The coupling capacitors stand beside the pair in two arrays of nine 21 um plates, the drain straps outside them, and the banks, mirrored about the pair's axis, at the two ends. The gate resistors, the divider and the vg decoupling sit above the pair. The drains and the tank ports run on straps of met4 and met5 in parallel, 6 um wide and 71.8 um long (11.97 squares on each metal, about 0.2 Ohm), which stays in the top level as rstrap_p and rstrap_n. The code bits run on a met3 bus under the core.
+The core (xco_core: the pair, the replica, the coupling capacitors, the gate resistors, the divider, the vg decoupling, both banks and the fine control's two varactors) is drawn by `layout/xco_core.tcl` with Magic's device generators, 322.15 x 81.85 um. The pair and the replica are interdigitated in one common-centroid row of 31 ten-micron units with a dummy at each end. The coupling capacitors stand beside the pair in two arrays of nine 21 um plates, the drain straps outside them, and the banks, mirrored about the pair's axis, at the two ends. The gate resistors, the divider and the vg decoupling sit above the pair. The drains and the tank ports run on straps of met4 and met5 in parallel, 6 um wide and 71.8 um long (11.97 squares on each metal, about 0.2 Ohm), which stays in the top level as rstrap_p and rstrap_n. The code bits run on a met3 bus under the core.
+
+Each varactor (`layout/varactor.tcl`) sits above its bank, next to the drain strap, in a ring tap of its own that is tied to the bank's top vss shield on met1. Its two gate contacts are joined on met1 and climb to a met4 stub that ends 0.5 um inside the strap, whose edge is 3.1 um from the gate contacts. The right varactor is the mirror image of the left. vx leaves each varactor on met2 and runs along the top edge of the core, under both straps, to the vx port in the middle. The varactors fit in the space above the banks, so the core keeps its size. Against the extraction of revision 4af48d8, before they were drawn, the extraction adds 2.73 fF of wiring to each tank node (2.25 fF to vx and 0.48 fF to vss, equal on both sides), and vx carries 25 fF to vss, most of it on the 234 um of track (`signoff run signoff/xco_core.toml`).
 
 In each bank the three small bits sit side by side in the row next to the switches, and bits 3 to 5 fill seven rows around a common centroid. The bit lines run in the gaps between columns, and vss shields in met1 and met3 lie between and above the rows, 3 um apart, because bottom plates of different bits that face each other couple a few fF, which makes a branch's open capacitance depend on the other bits and breaks the steps at the carries. `signoff/xco_core.toml` runs DRC, LVS and a capacitance-only extraction of the core, and every row of `signoff/gentle_tank.toml` simulates that extraction.
 

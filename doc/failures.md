@@ -93,3 +93,8 @@ With 100 fF on the varactor bias, its 270 kOhm feed settled in about 40 ns, and 
 ## Dc sweep in gmin stepping
 
 The fine-step bench's dc sweep of 512 codes took about 120 s at ff_hot, because every point fell back to gmin stepping (about 230 iterations a point). The circuit has nodes with no DC path but leakage, such as the inner node of two series devices that are both off. A shunt of 1e12 Ohm on every node, 20 fA at vg, removed the gmin stepping and cut the sweep to about 40 s.
+
+## Drawn vx wiring slowed the varactor bias
+
+With the varactors drawn in the core, vx runs 234 um along the core's top edge on met2 and carries 25 fF to vss in the extraction, beside the 35 fF MIM of the fine control. In the fine-step bench the lower plateaus (codes 64, 128 and 192) then drifted by -10.2 kHz on average over coarse codes 0, 32 and 63 at tt and ff_hot, against -4.0 kHz before the varactors were drawn, and by up to -26 kHz (ff_hot, code 0, plateau 64, against -18 kHz), while the plateaus that hold vx still (0, 256 and 511) stayed near -1.7 kHz (`signoff sim` runs of fine_step at tt and ff_hot on both sources). With its coupling to the tank nodes the wiring adds about 30 fF to vx, which lengthens the time constant of the 270 kOhm feed by about 8 ns. The MIM was cut from 4 to 2 um square (34 to 9 fF), so that vx keeps about the capacitance it had. The same runs then give -4.0 kHz on average and -12.5 kHz at most.
+
