@@ -88,6 +88,10 @@ trim-check: $(GDS) $(LOGIC)
 solver-check: $(GDS) $(LOGIC)
 	$(PYTHON) scripts/solver_check.py $(if $(JOBS),--jobs $(JOBS))
 
+# phase-noise estimate at every corner; the stretch row gives it at typical alone
+pnoise-corners: $(GDS)
+	signoff sim signoff/gentle_tank.toml pnoise --corner tt,ss_cold,ff_hot --out build/pnoise_corners
+
 # vmin, trim and lo at the crossings of the specification's ranges
 crossings: $(GDS) $(LOGIC)
 	$(PYTHON) scripts/crossings.py

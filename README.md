@@ -83,11 +83,16 @@ signoff prints the transistor rows as met "on the schematic", because the blocks
 | `make model-check` | checks the model bench's comparison records against flatness and 4 us records and writes `doc/model_check.md` |
 | `make strap-vmin` | runs vmin at code 63 with the drain straps at 0 to 3 Ohm and writes `doc/strap_vmin.md` |
 | `make lo-logic-cells` | runs the lo bench at tt with tank_ctrl as kit-cell transistors beside the usual run |
+| `make fine-check` | compares the fine-step bench with held codes and doubled plateaus at ss_cold and ff_hot, measures the fine control's load on the tank, and writes `doc/fine_check.md` |
+| `make fine-memory` | steps the fine code across its largest carries against the code held from start-up at ss_cold and ff_hot and writes `doc/fine_memory.md` |
+| `make fine-mismatch` | runs the fine control's dc sweep in fixed-seed mismatch samples at tt and writes `doc/fine_mismatch.md` |
+| `make solver-check` | runs the benches with device bypass and longer steps against copies at the reference settings, at ss_cold and ff_hot, and writes `doc/solver_check.md` |
+| `make pnoise-corners` | runs the phase-noise estimate at the three corners |
 | `make bench-time` | lists the seconds of each bench, fault and tool in the run folders of `make test` (or `RUNS="folder ..."`) |
 
 `.ci/run` installs what the tests use and runs the steps of `make test` one at a time. It prints the processor time (user plus system, children included) and the wall time of each step and of the whole run, because CI must fit 11,500 s of processor time, the 120 minutes of a machine with 2 cores. `make bench-time` then splits the signoff runs by bench. Each ngspice run has one thread and signoff runs no more of them than it has cores, so a deck run's wall time, from its `run.log.cmd` to its `run.log`, is its processor time. The model and logic benches run simulations side by side and leave their own processor time in `cpu_seconds.txt`.
 
-The make targets that simulate draw the core and build the logic's netlist when these are missing or older than their sources, so they run from a fresh clone. `make crossings`, `trim-check`, `trim-mismatch`, `model-check`, `strap-vmin`, `lo-logic-cells`, `fine-check`, `fine-memory` and `fine-mismatch` take longer than CI and are run by hand, and their records are kept in `doc/` or named in the datasheet. The checks of settled records (`make trim-check`, `make model-check`) take `JOBS=N` to cap the simulations that run at once.
+The make targets that simulate draw the core and build the logic's netlist when these are missing or older than their sources, so they run from a fresh clone. `make crossings`, `trim-check`, `trim-mismatch`, `model-check`, `strap-vmin`, `lo-logic-cells`, `fine-check`, `fine-memory`, `fine-mismatch`, `solver-check` and `pnoise-corners` take longer than CI and are run by hand, and their records are kept in `doc/` or named in the datasheet. The checks of settled records and of the solver (`make trim-check`, `make model-check`, `make solver-check`) take `JOBS=N` to cap the simulations that run at once.
 
 ## Tools
 
