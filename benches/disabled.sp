@@ -11,6 +11,7 @@ save v(outp) v(outn) v(lo_div) v(src) v(vdd) i(vsrc) i(vvdd)
 alter ven dc = 0
 * nothing oscillates with en low, so a long step serves
 option klu
+option bypass=1
 tran 200p 1u 0 200p
 meas tran ivdd avg i(vvdd) from=0.5u to=1u
 meas tran isrc avg i(vsrc) from=0.5u to=1u

@@ -50,6 +50,7 @@ destroy all
 * settled plateaus, at the default tolerances with a coarser step and KLU
 option reltol=1e-3 vntol=1e-6 abstol=1e-12
 option klu
+option bypass=1
 save v(outp) v(outn)
 * full scale holds from 1.4 us, where vg settles with the gates' 100 ns
 tran 80p 2.0u 0 80p

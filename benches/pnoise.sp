@@ -21,6 +21,7 @@ wrdata pnoise_noise.txt inoise_spectrum
 * KLU for the transient alone, because it breaks .noise
 save v(outp) v(outn)
 option klu
+option bypass=1
 tran 40p 1.6u 0 40p
 let vdiff = v(outp)-v(outn)
 wrdata pnoise_tran.txt vdiff

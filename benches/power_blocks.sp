@@ -57,8 +57,10 @@ ikick outn outp pulse(0 7.5u {tkick} 10p 10p 0.1n 1)
 .control
 save v(outp) v(outn) v(src) v(vdd_buffer) v(vdd_bias) v(vdd_divider) i(vsrc) i(vbuffer) i(vbias)
 + i(vdivider)
+* power alone is read, so the step is 80 ps (doc/solver_check.md)
 option klu
-tran 40p 1.6u 0 40p
+option bypass=1
+tran 80p 1.6u 0 80p
 let pcore = -v(src)*i(vsrc)
 let pbuffer = -v(vdd_buffer)*i(vbuffer)
 let pbias = -v(vdd_bias)*i(vbias)

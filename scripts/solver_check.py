@@ -29,6 +29,12 @@ CASES = {
     "fsettle_en": (["code=0"], [("settle_us", "abs", 0.05), ("final_mhz", "listed", None)]),
     "vmin": (["code=63"], [("vmin_mv", "abs", 0.01), ("growth", "rel", 2.0)]),
     "trim": ([], [(f"f{code}_mhz", "abs", 0.02) for code in range(TRIM_CODES)]),
+    "pnoise": (["code=32", "vcore=0.2"], [("pn_200k_dbc", "abs", 0.1), ("amp_mvpk", "rel", 1.0),
+                                          ("f0_mhz", "abs", 0.05)]),
+    "power_blocks": (["code=32"], [(f"power_{block}_mw", "rel", 1.0)
+                                   for block in ("core", "buffer", "bias", "divider")]),
+    "fine_step": (["code=63"], [("fine_range_mhz", "abs", 0.05), ("fine_step_max_khz", "abs", 1.0),
+                                ("fine_step_min_khz", "abs", 0.5)]),
 }
 
 
@@ -124,7 +130,10 @@ def readings(out, bench, corner):
         if run_corner != corner:
             continue
         label = ", ".join(f"{k}={params[k]}" for k in ("code", "vcore", "flo") if k in params)
-        values = trim_figures(folder) if bench.startswith("trim") else figures(folder)
+        if bench.startswith("trim"):
+            values = trim_figures(folder)
+        else:
+            values = {**figures(folder, "run.log"), **figures(folder)}
         found[label] = (values, cpu_seconds(folder))
     return found
 
