@@ -36,15 +36,19 @@ module ctrl_tb;
     real  amp_mv;
     real  lo_mv;
     logic running;
+    logic lo_div;
 
+    // fine control held at mid-range
     gentle_tank_model model (
         .vcore(vcore),
         .code(code),
+        .fine(9'd256),
         .en(en),
         .freq_mhz(freq_mhz),
         .amp_mv(amp_mv),
         .lo_mv(lo_mv),
-        .running(running)
+        .running(running),
+        .lo_div(lo_div)
     );
 
     always #(HALF_PERIOD) clk = ~clk;
@@ -99,7 +103,10 @@ module ctrl_tb;
         expect_code(ref_code, where);
         expect_bit(en, ref_en_q & enable & rst_n, {"en at ", where});
         expect_bit(ready, ref_ready(), {"ready at ", where});
-        if (en !== 1'b1) expect_bit(running, 1'b0, {"model running without en at ", where});
+        if (en !== 1'b1) begin
+            expect_bit(running, 1'b0, {"model running without en at ", where});
+            expect_bit(lo_div, 1'b0, {"lo_div without en at ", where});
+        end
     endtask
 
     function automatic real magnitude(input real value);

@@ -1,5 +1,5 @@
 * core with its header, tank, bias and buffer, each block fed through a 0 V sense source
-* set rail and code before this file; the drains are outp and outn
+* set rail and code before this file, and drive fine_in0..fine_in8; the drains are outp and outn
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
@@ -66,15 +66,3 @@ rcode2 code_src2 code_in2 1k
 rcode3 code_src3 code_in3 1k
 rcode4 code_src4 code_in4 1k
 rcode5 code_src5 code_in5 1k
-
-* fine control at mid-range (256)
-vfine_mid fine_hi 0 {vdd}
-rfine0 vss fine_in0 1k
-rfine1 vss fine_in1 1k
-rfine2 vss fine_in2 1k
-rfine3 vss fine_in3 1k
-rfine4 vss fine_in4 1k
-rfine5 vss fine_in5 1k
-rfine6 vss fine_in6 1k
-rfine7 vss fine_in7 1k
-rfine8 fine_hi fine_in8 1k

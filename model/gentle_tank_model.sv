@@ -1,13 +1,17 @@
 `timescale 1ns/1ps
 
-module gentle_tank_model (
+module gentle_tank_model #(
+  parameter int DIVIDE = 4
+) (
   input  real        vcore,
   input  logic [5:0] code,
+  input  logic [8:0] fine,
   input  logic       en,
   output real        freq_mhz,
   output real        amp_mv,
   output real        lo_mv,
-  output logic       running
+  output logic       running,
+  output logic       lo_div
 );
 
   `include "gentle_tank_params.svh"
@@ -15,6 +19,17 @@ module gentle_tank_model (
   localparam real PI = 3.141592653589793;
   localparam real STEP_NS = 1.0;
   localparam real RUNNING_SHARE = 0.1;
+
+  function automatic real rail_table(input int which, input int i);
+    case (which)
+      0: return c_pair[i];
+      1: return g_pair[i];
+      2: return c_fine_top[i];
+      3: return g_fine_top[i];
+      4: return c_fine_bottom[i];
+      default: return g_fine_bottom[i];
+    endcase
+  endfunction
 
   // rail tables, held flat outside the rail range
   function automatic real rail_lookup(input real v, input int which);
@@ -25,8 +40,8 @@ module gentle_tank_model (
     else for (i = 1; i < RAIL_POINTS - 1 && v > rail[i]; i++) ;
     x0 = rail[i-1];
     x1 = rail[i];
-    y0 = (which == 0) ? c_pair[i-1] : g_pair[i-1];
-    y1 = (which == 0) ? c_pair[i] : g_pair[i];
+    y0 = rail_table(which, i-1);
+    y1 = rail_table(which, i);
     if (v <= x0) return y0;
     if (v >= x1) return y1;
     return y0 + (y1 - y0) * (v - x0) / (x1 - x0);
@@ -72,38 +87,56 @@ module gentle_tank_model (
     return low + t * (high - low);
   endfunction
 
-  // capacitance a side: fixed part, bits, pair against the rail, swing, buffer
-  function automatic real c_side(input logic [5:0] c, input real v, input real a);
+  // fine control against mid-range: the gate-bias share moves vg, the varactor share vx.
+  // Each share scales a small-signal offset against the rail, and the offset moves
+  // linearly with the amplitude to its value at the drive amplitude, held above it.
+  function automatic real fine_excess(input logic [8:0] f, input real v, input real a,
+                                      input int is_g);
+    real w, top_swing, bottom_swing, top, bottom;
+    top_swing = (is_g != 0) ? G_FINE_TOP_SWING : C_FINE_TOP_SWING;
+    bottom_swing = (is_g != 0) ? G_FINE_BOTTOM_SWING : C_FINE_BOTTOM_SWING;
+    w = a / FINE_SWING;
+    if (w > 1.0) w = 1.0;
+    top = rail_lookup(v, 2 + is_g) + w * (top_swing - rail_lookup(SWING_RAIL_HIGH, 2 + is_g));
+    bottom = rail_lookup(v, 4 + is_g) + w * (bottom_swing - rail_lookup(SWING_RAIL_HIGH, 4 + is_g));
+    return fine_top[f] * top + fine_bottom[f] * bottom;
+  endfunction
+
+  // capacitance a side: fixed part, bits, pair against the rail, swing, fine control, buffer
+  function automatic real c_side(input logic [5:0] c, input logic [8:0] f, input real v,
+                                 input real a);
     real total;
-    total = C_FIXED + rail_lookup(v, 0) + swing_excess(c, v, a, 0) + C_BUF;
+    total = C_FIXED + rail_lookup(v, 0) + swing_excess(c, v, a, 0) + fine_excess(f, v, a, 0) + C_BUF;
     for (int b = 0; b < 6; b++) total += c[b] ? c_bit_on[b] : c_bit_off[b];
     return total;
   endfunction
 
   // net conductance a side, negative while the pair gains on the losses
-  function automatic real g_net(input logic [5:0] c, input real v, input real a);
+  function automatic real g_net(input logic [5:0] c, input logic [8:0] f, input real v,
+                                input real a);
     real total;
-    total = G_TANK + G_BUF + rail_lookup(v, 1) + swing_excess(c, v, a, 1);
+    total = G_TANK + G_BUF + rail_lookup(v, 1) + swing_excess(c, v, a, 1) + fine_excess(f, v, a, 1);
     for (int b = 0; b < 6; b++) if (c[b]) total += g_bit[b];
     return total;
   endfunction
 
-  function automatic real frequency_hz(input logic [5:0] c, input real v, input real a);
-    return 1.0 / (2.0 * PI * $sqrt(L_TANK * c_side(c, v, a)));
+  function automatic real frequency_hz(input logic [5:0] c, input logic [8:0] f, input real v,
+                                       input real a);
+    return 1.0 / (2.0 * PI * $sqrt(L_TANK * c_side(c, f, v, a)));
   endfunction
 
   // settled amplitude a side, where the net conductance crosses zero
-  function automatic real final_amplitude(input logic [5:0] c, input real v);
+  function automatic real final_amplitude(input logic [5:0] c, input logic [8:0] f, input real v);
     real g0, g1;
     int i;
-    g0 = g_net(c, v, swing[0]);
+    g0 = g_net(c, f, v, swing[0]);
     if (g0 >= 0.0) return 0.0;
     for (i = 1; i < SWING_POINTS; i++) begin
-      g1 = g_net(c, v, swing[i]);
+      g1 = g_net(c, f, v, swing[i]);
       if (g1 >= 0.0) return swing[i-1] + (swing[i] - swing[i-1]) * g0 / (g0 - g1);
       g0 = g1;
     end
-    g0 = g_net(c, v, swing[SWING_POINTS-2]);
+    g0 = g_net(c, f, v, swing[SWING_POINTS-2]);
     if (g1 <= g0) return swing[SWING_POINTS-1];
     return swing[SWING_POINTS-1] - g1 * (swing[SWING_POINTS-1] - swing[SWING_POINTS-2]) / (g1 - g0);
   endfunction
@@ -116,7 +149,13 @@ module gentle_tank_model (
   logic was_sustained;
   real last_vcore;
   logic [5:0] last_code;
+  logic [8:0] last_fine;
   logic last_en;
+  real divider_phase;
+  logic divider_level;
+  real rate;
+  real reach;
+  int edges;
 
   initial begin
     amplitude = 0.0;
@@ -127,26 +166,31 @@ module gentle_tank_model (
     was_sustained = 1'b0;
     last_vcore = -1.0;
     last_code = 6'd0;
+    last_fine = 9'd0;
     last_en = 1'b0;
+    divider_phase = 0.0;
+    divider_level = 1'b0;
     freq_mhz = 0.0;
     amp_mv = 0.0;
     lo_mv = 0.0;
     running = 1'b0;
+    lo_div = 1'b0;
   end
 
   always begin
     #(STEP_NS);
 
     // operating point, again only when an input moved
-    if (vcore != last_vcore || code != last_code || en != last_en) begin
-      sustained = en && g_net(code, vcore, 0.0) < 0.0;
-      settled = sustained ? final_amplitude(code, vcore) : 0.0;
+    if (vcore != last_vcore || code != last_code || fine != last_fine || en != last_en) begin
+      sustained = en && g_net(code, fine, vcore, 0.0) < 0.0;
+      settled = sustained ? final_amplitude(code, fine, vcore) : 0.0;
       if (en)
-        growth = -g_net(code, vcore, 0.0) / (2.0 * c_side(code, vcore, 0.0));
+        growth = -g_net(code, fine, vcore, 0.0) / (2.0 * c_side(code, fine, vcore, 0.0));
       else
-        growth = -(G_TANK + G_BUF) / (2.0 * c_side(code, 0.0, 0.0));
+        growth = -(G_TANK + G_BUF) / (2.0 * c_side(code, fine, 0.0, 0.0));
       last_vcore = vcore;
       last_code = code;
+      last_fine = fine;
       last_en = en;
     end
 
@@ -170,8 +214,28 @@ module gentle_tank_model (
 
     amp_mv = 2.0e3 * amplitude;
     lo_mv = amp_mv * swing_lookup(amplitude, 6);
-    freq_mhz = sustained ? 1.0e-6 * frequency_hz(code, vcore, amplitude) * (1.0 - deficit) : 0.0;
+    freq_mhz = sustained ? 1.0e-6 * frequency_hz(code, fine, vcore, amplitude) * (1.0 - deficit) : 0.0;
     running = sustained && amplitude > RUNNING_SHARE * settled;
+
+    // lo_div edges over the coming step. Each edge is scheduled from the step's start by
+    // its own delay, taken from the accumulated phase of the divided clock, so the 1 ps
+    // rounding of the delays does not add up over millions of edges.
+    if (running) begin
+      rate = 2.0e-3 * freq_mhz / DIVIDE;
+      reach = divider_phase + rate * STEP_NS;
+      edges = int'($floor(reach));
+      for (int k = 1; k <= edges; k++) begin
+        divider_level = ~divider_level;
+        /* verilator lint_off ZERODLY */
+        lo_div <= #((k - divider_phase) / rate) divider_level;
+        /* verilator lint_on ZERODLY */
+      end
+      divider_phase = reach - edges;
+    end else begin
+      divider_phase = 0.0;
+      divider_level = 1'b0;
+      lo_div <= 1'b0;
+    end
   end
 
 endmodule

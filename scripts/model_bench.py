@@ -13,6 +13,7 @@ import numpy as np
 
 import cpu_record
 import model_fit as fit
+from fine_steps import step_figures
 from wavetools import WaveError, cycles, fmt, frequency, last_window, read_wrdata
 
 ROOT = Path.cwd()
@@ -39,6 +40,16 @@ RAIL_REF_NS = 10.0
 # the benches' 1 mV differential kick, half a side
 A_SEED = 0.5e-3
 
+# fine control: dc samples every 16 codes and at the top of each half, and drives held at
+# the settled amplitude from the operating point of each plateau code of the fine_step bench
+FINE_MID = fit.FINE_MID
+FINE_TOP = fit.FINE_TOP
+FINE_SAMPLES = (*range(0, FINE_MID, 16), FINE_MID - 1, *range(FINE_MID, FINE_TOP, 16), FINE_TOP)
+FINE_PLATEAUS = (0, 64, 128, 192, FINE_MID, FINE_TOP)
+FINE_DRIVE_NS = 170.0
+FINE_WINDOW_NS = 50.0
+FINE_DWELL_NS = 30.0
+
 TRAN_STOP_US = 1.5
 TRAN_WINDOW_NS = 200.0
 SETTLE_NS = 4000.0
@@ -56,13 +67,20 @@ def deck_head(title, env, params):
     return lines
 
 
+def rail_label(rail, fine=FINE_MID):
+    label = f"r{round(rail * 1000):03d}"
+    return label if fine == FINE_MID else f"f{fine:03d}_{label}"
+
+
 def ac_deck(env, vcore, mim_sizes):
-    runs = [(f"r{round(r * 1000):03d}", 0, r) for r in sorted(set(RAILS) | {vcore})]
-    runs += [(f"bit{b}", 1 << b, vcore) for b in range(fit.BITS)]
-    runs += [("c63", 63, vcore), ("low", CODE_LOW, RAIL_LOW)]
+    rails = sorted(set(RAILS) | {vcore})
+    runs = [(rail_label(r, f), 0, r, f) for f in (FINE_MID, 0, FINE_TOP) for r in rails]
+    runs += [(f"bit{b}", 1 << b, vcore, FINE_MID) for b in range(fit.BITS)]
+    runs += [("c63", 63, vcore, FINE_MID), ("low", CODE_LOW, RAIL_LOW, FINE_MID)]
     lines = deck_head("model fit, small-signal admittances of the blocks", env,
-                      {"code": 0, "rail": vcore})
+                      {"code": 0, "rail": vcore, "fine": FINE_MID})
     lines += [f".include {ROOT / 'benches/model_core.spi'}",
+              f".include {ROOT / 'benches/fine_code.spi'}",
               "vsrc src 0 {rail}",
               "itest outn outp dc 0 ac 1", "",
               "* lone kit capacitors of the bank's sizes"]
@@ -70,8 +88,9 @@ def ac_deck(env, vcore, mim_sizes):
         lines += [f"vmim{k} mim{k}_s 0 dc 0 ac 1", f"rmim{k} mim{k}_s mim{k} 1",
                   f"xmim{k} mim{k} 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for label, code, rail in runs:
-        lines += [f"alterparam code = {code}", f"alterparam rail = {rail}", "reset", SWEEP,
+    for label, code, rail, fine in runs:
+        lines += [f"alterparam code = {code}", f"alterparam rail = {rail}",
+                  f"alterparam fine = {fine}", "reset", SWEEP,
                   "let vd = v(outp)-v(outn)",
                   "let ycore = (i(vsense_cp)-i(vsense_cn))/vd",
                   "let ytank = (i(vsense_tp)-i(vsense_tn))/vd",
@@ -87,7 +106,44 @@ def ac_deck(env, vcore, mim_sizes):
                           f"wrdata mim{k}.txt mim_r mim_i"]
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), [label for label, _, _ in runs]
+    return "\n".join(lines), [label for label, _, _, _ in runs]
+
+
+def dc_deck(env, vcore):
+    """vg and vx of the fixture at the sampled fine codes, one dc sweep."""
+    pairs = ", ".join(f"{k},{c}" for k, c in enumerate(FINE_SAMPLES))
+    lines = deck_head("model fit, fine control's gate bias and varactor bias", env,
+                      {"code": 0, "rail": vcore})
+    lines += [f".include {ROOT / 'benches/model_core.spi'}",
+              "vsrc src 0 {rail}", "",
+              "* the sweep steps an index, mapped to the sampled codes; each pin's 1.8 V level is",
+              "* a bit of that code, through 1k as from a logic cell",
+              "vindex index 0 dc 0",
+              f"bcode fcode 0 v = pwl(v(index), {pairs})"]
+    for b in range(9):
+        lo, hi = 2 ** b, 2 ** (b + 1)
+        lines.append(f"bfine{b} fine_src{b} 0 v = {{vdd}}*(floor(v(fcode)/{lo}+{0.5 / lo:g})"
+                     f"-2*floor(v(fcode)/{hi}+{0.5 / hi:g}))")
+    lines += [f"rfine{b} fine_src{b} fine_in{b} 1k" for b in range(9)]
+    lines += ["", ".control",
+              "* a fine step moves vg by about 30 uV, so the tolerances resolve well under 1 uV;",
+              "* every point falls back to gmin stepping through lo_bias's pmos reference",
+              "option reltol=1e-5 vntol=1e-9 abstol=1e-14 rshunt=1e12",
+              f"dc vindex 0 {len(FINE_SAMPLES) - 1} 1",
+              "let code = v(fcode)", "let gate = v(vg)", "let varactor = v(xfine.vx)",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata fine_dc.txt code gate varactor",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_fine_dc(path):
+    """Fine code, vg and vx of the dc sweep, one row for each sampled code in order."""
+    w = read_wrdata(path, ["code", "gate", "varactor"], scale="v-sweep")
+    if len(w["code"]) != len(FINE_SAMPLES) or np.any(np.abs(w["code"] - FINE_SAMPLES) > 1e-6):
+        raise BenchError(f"{path}: the dc sweep does not hold the fine codes {FINE_SAMPLES[0]}"
+                         f" to {FINE_SAMPLES[-1]} as sampled")
+    return w["gate"], w["varactor"]
 
 
 def drive_schedule(rail, settle):
@@ -107,12 +163,21 @@ def drive_schedule(rail, settle):
     return points, windows, t
 
 
-def drive_deck(env, label, code, rail, fdrive, settle):
-    points, windows, stop = drive_schedule(rail, settle)
+def fine_schedule(rail):
+    """Drive held at the settled amplitude from the operating point, one window at the end."""
+    level = HOLD_LEVEL * rail / 0.15
+    points = [(0, 0), (5, 0), (30, level), (FINE_DRIVE_NS, level)]
+    return points, [(level, FINE_DRIVE_NS - FINE_WINDOW_NS, FINE_DRIVE_NS)], FINE_DRIVE_NS
+
+
+def drive_deck(env, label, code, rail, fdrive, schedule, rail_step=False, fine=FINE_MID):
+    points, windows, stop = schedule
     pwl = " ".join(f"{t:g}n {v:.6g}" for t, v in points)
-    source = "vsrc src 0 pwl(0 0 5n 0 15n {rail})" if settle else "vsrc src 0 {rail}"
-    lines = deck_head(f"model fit, core driven at code {code}", env, {"code": code, "rail": rail})
-    lines += [f".include {ROOT / 'benches/model_core.spi'}", source, "",
+    source = "vsrc src 0 pwl(0 0 5n 0 15n {rail})" if rail_step else "vsrc src 0 {rail}"
+    lines = deck_head(f"model fit, core driven at code {code}, fine code {fine}", env,
+                      {"code": code, "rail": rail, "fine": fine})
+    lines += [f".include {ROOT / 'benches/model_core.spi'}",
+              f".include {ROOT / 'benches/fine_code.spi'}", source, "",
               "* differential drive, floating so that the drains keep their own common mode",
               f"vamp amp 0 pwl({pwl})",
               f"bdrive dp dn v = 2*v(amp)*sin(2*pi*{fdrive:.6e}*time)",
@@ -250,36 +315,76 @@ def fit_parameters(folder, env, vcore, units, unit_index, plate_index, plates, r
     p["gate_deficit"], tau = fit.gate_settling(times, deficits, RAIL_REF_NS * 1e-9)
     p["tau_gate_ns"] = tau * 1e9
     p["a_seed"] = A_SEED
+    p.update(fine_parameters(runs["fine_dc"], runs["fine_drive"],
+                             {f: [core_at(rail_label(r, f)) for r in rails]
+                              for f in (0, FINE_MID, FINE_TOP)}))
     p["drive_mhz"] = {k: v * 1e-6 for k, v in fdrive.items()}
     p["settle_deficit"] = [[t, d] for t, d in zip(times, deficits)]
     fit.check_params(p)
     return p
 
 
-def model_vmin(p, code):
+def fine_parameters(dc, drives, ac):
+    """The fine control's shares and offsets.
+
+    dc is (vg, vx) at the sampled codes, drives the driven core at each plateau code
+    ({code: {"c", "g", "amplitude"}}), and ac the core's small-signal admittance at
+    fine codes 0, FINE_MID and FINE_TOP against the rail table.
+    """
+    vg, vx = fit.fine_codes(FINE_SAMPLES, *dc)
+    c = {k: r["c"] for k, r in drives.items()}
+    g = {k: r["g"] for k, r in drives.items()}
+    top, bottom, c_top, c_bottom = fit.fine_shares(vg, vx, c)
+    g_top = g[FINE_TOP] - g[FINE_MID]
+    q = {"fine_top": list(top), "fine_bottom": list(bottom),
+         "fine_swing": drives[FINE_MID]["amplitude"],
+         "c_fine_top_swing": c_top, "c_fine_bottom_swing": c_bottom,
+         "g_fine_top_swing": g_top, "g_fine_bottom_swing": g[0] - g[FINE_MID] - top[0] * g_top}
+
+    # small-signal offsets against the rail, the gate-bias share taken out of code 0 as above
+    mid, high, low = (np.array(ac[k]) for k in (FINE_MID, FINE_TOP, 0))
+    y_top = high - mid
+    y_bottom = low - mid - top[0] * y_top
+    q["c_fine_top"] = list(fit.capacitance(y_top, F_REF))
+    q["g_fine_top"] = list(np.real(y_top))
+    q["c_fine_bottom"] = list(fit.capacitance(y_bottom, F_REF))
+    q["g_fine_bottom"] = list(np.real(y_bottom))
+    q["fine_dc"] = [[k, a, b] for k, a, b in zip(FINE_SAMPLES, *dc)]
+    q["fine_drive"] = {str(k): [r["c"], r["g"], r["amplitude"]] for k, r in sorted(drives.items())}
+    return q
+
+
+def model_vmin(p, code, fine=FINE_MID):
     bits = sum(p["g_bit"][b] for b in range(fit.BITS) if code >> b & 1)
-    g = [p["g_tank"] + p["g_buf"] + gp + bits for gp in p["g_pair"]]
+    top, bottom = p["fine_top"][fine], p["fine_bottom"][fine]
+    g = [p["g_tank"] + p["g_buf"] + gp + bits + top * g_top + bottom * g_bottom
+         for gp, g_top, g_bottom in zip(p["g_pair"], p["g_fine_top"], p["g_fine_bottom"])]
     return fit.first_zero(p["rail"], g, rising=False)
 
 
 def run_models(folder, vcore):
-    """Settled model frequencies in Icarus and Verilator: {simulator: {code: MHz}}."""
+    """Settled model in Icarus and Verilator at fine mid-range, and its fine sweep.
+
+    Returns ({simulator: {code: readings}}, {simulator: {code: MHz at every fine code}}).
+    """
     sources = [str(ROOT / "model/gentle_tank_model_tb.sv"), str(ROOT / "model/gentle_tank_model.sv")]
     include = [f"-I{folder}", f"-I{ROOT / 'model'}"]
     top = "gentle_tank_model_tb"
     steps = {
         "icarus": [["iverilog", "-g2012", *include, f"-P{top}.VCORE={vcore}",
-                    f"-P{top}.SETTLE_NS={SETTLE_NS}", "-o", "model_tb.vvp", *sources],
+                    f"-P{top}.SETTLE_NS={SETTLE_NS}", f"-P{top}.DWELL_NS={FINE_DWELL_NS}",
+                    "-o", "model_tb.vvp", *sources],
                    ["vvp", "-n", "model_tb.vvp"]],
         # the model runs for microseconds, so an unoptimised build saves a third of its time
         "verilator": [["verilator", "--binary", "--timing", "--build-jobs", "1", "-CFLAGS", "-O0",
                        *include,
-                       f"-GVCORE={vcore}", f"-GSETTLE_NS={SETTLE_NS}", "--top-module", top,
+                       f"-GVCORE={vcore}", f"-GSETTLE_NS={SETTLE_NS}", f"-GDWELL_NS={FINE_DWELL_NS}",
+                       "--top-module", top,
                        "--Mdir", "verilator", "-o", "model_tb", *sources],
                       [str(folder / "verilator/model_tb")]],
     }
     shutil.rmtree(folder / "verilator", ignore_errors=True)
-    result = {}
+    result, fine = {}, {}
     for simulator, (build, run) in steps.items():
         log = folder / f"model_{simulator}.log"
         with open(log, "w") as fh:
@@ -290,8 +395,10 @@ def run_models(folder, vcore):
                 if done.returncode:
                     raise BenchError(f"{simulator}: '{cmd[0]}' failed"
                                      f" (status {done.returncode}), see {log}")
-        result[simulator] = read_model_log(log.read_text())
-    return result
+        text = log.read_text()
+        result[simulator] = read_model_log(text)
+        fine[simulator] = read_fine_log(text)
+    return result, fine
 
 
 def read_model_log(text):
@@ -314,6 +421,56 @@ def read_model_log(text):
     if missing:
         raise BenchError(f"no model line for code {missing[0]}")
     return found
+
+
+def read_fine_log(text):
+    """The fine sweep from the testbench's report lines: {code: MHz at every fine code}."""
+    pattern = re.compile(r"^model_fine code=(\d+) fine=(\d+) freq_mhz=(\S+)$", re.M)
+    found = {c: {} for c in CODES}
+    for m in pattern.finditer(text):
+        code, fine = int(m[1]), int(m[2])
+        if code not in found or fine > FINE_TOP:
+            raise BenchError(f"fine sweep line out of range: {m[0]}")
+        if fine in found[code]:
+            raise BenchError(f"fine code {fine} at code {code} reported twice")
+        try:
+            value = float(m[3])
+        except ValueError:
+            raise BenchError(f"unreadable fine sweep line: {m[0]}") from None
+        if not np.isfinite(value) or value <= 0:
+            raise BenchError(f"model not running in the fine sweep: {m[0]}")
+        found[code][fine] = value
+    for code, sweep in found.items():
+        if len(sweep) != FINE_TOP + 1:
+            missing = min(set(range(FINE_TOP + 1)) - set(sweep))
+            raise BenchError(f"no fine sweep line for fine code {missing} at code {code}")
+    return {code: np.array([sweep[k] for k in range(FINE_TOP + 1)]) for code, sweep in found.items()}
+
+
+def fine_figures(fine):
+    """Model fine range and steps at each code, as the fine_step bench defines them, the
+    worst over the codes, the shift from mid-range at each plateau code, and the largest
+    difference between the simulators."""
+    out, worst = [], {"range": [], "max": [], "min": []}
+    first = fine["icarus"]
+    for c in CODES:
+        f = dict(step_figures(first[c] * 1e6))
+        out += [(f"model_fine_range_c{c}_mhz", f["fine_range_mhz"]),
+                (f"model_fine_step_max_c{c}_khz", f["fine_step_max_khz"]),
+                (f"model_fine_step_max_code_c{c}", f["fine_step_max_code"]),
+                (f"model_fine_step_min_c{c}_khz", f["fine_step_min_khz"]),
+                (f"model_fine_step_min_code_c{c}", f["fine_step_min_code"])]
+        out += [(f"model_fine_shift{k}_c{c}_khz", 1e3 * (first[c][k] - first[c][FINE_MID]))
+                for k in FINE_PLATEAUS if k != FINE_MID]
+        worst["range"].append(f["fine_range_mhz"])
+        worst["max"].append(f["fine_step_max_khz"])
+        worst["min"].append(f["fine_step_min_khz"])
+    spread = max(float(np.max(np.abs(sweep[c] - first[c]))) for sweep in fine.values() for c in CODES)
+    out = [("model_fine_range_mhz", min(worst["range"])),
+           ("model_fine_step_max_khz", max(worst["max"])),
+           ("model_fine_step_min_khz", min(worst["min"])),
+           ("model_fine_simulators_hz", 1e6 * spread)] + out
+    return out
 
 
 def tran_frequency(path, window_ns, before_ns=0.0):
@@ -376,44 +533,51 @@ def bench(folder, env, vcore, stop_us, jobs=JOBS):
     with ThreadPoolExecutor(jobs) as pool:
         deck, labels = ac_deck(env, vcore, sizes)
         ac_job = pool.submit(ngspice, folder, "model_ac", deck)
+        dc_job = pool.submit(ngspice, folder, "model_fine_dc", dc_deck(env, vcore))
         tran_jobs = {c: pool.submit(ngspice, folder, f"model_tran_c{c}", tran_deck(env, c, stop_us))
                      for c in CODES[:2]}
         ac_job.result()
 
         # drive frequencies from the small-signal resonance of each fixture
-        base = f"r{round(vcore * 1000):03d}"
+        base = rail_label(vcore)
         fdrive = {key: DRIVE_RATIO * fit.resonance(fit.read_ac(folder / f"ac_{label}.txt"))
                   for key, label in (("high0", base), ("high63", "c63"), ("low", "low"))}
-        specs = {"settle": (0, vcore, fdrive["high0"], True),
-                 "high0": (0, vcore, fdrive["high0"], False),
-                 "high63": (63, vcore, fdrive["high63"], False),
-                 "low": (CODE_LOW, RAIL_LOW, fdrive["low"], False)}
+        specs = {"settle": (0, vcore, fdrive["high0"], drive_schedule(vcore, True), True, FINE_MID),
+                 "high0": (0, vcore, fdrive["high0"], drive_schedule(vcore, False), False, FINE_MID),
+                 "high63": (63, vcore, fdrive["high63"], drive_schedule(vcore, False), False, FINE_MID),
+                 "low": (CODE_LOW, RAIL_LOW, fdrive["low"], drive_schedule(RAIL_LOW, False), False,
+                         FINE_MID)}
+        for k in FINE_PLATEAUS:
+            specs[f"fine{k:03d}"] = (0, vcore, fdrive["high0"], fine_schedule(vcore), False, k)
         drive_jobs, windows = {}, {}
-        for key, (code, rail, f, settle) in specs.items():
-            deck, windows[key] = drive_deck(env, key, code, rail, f, settle)
+        for key, (code, rail, f, schedule, rail_step, fine) in specs.items():
+            deck, windows[key] = drive_deck(env, key, code, rail, f, schedule, rail_step, fine)
             drive_jobs[key] = pool.submit(ngspice, folder, f"model_drive_{key}", deck)
         tran_jobs[CODES[2]] = pool.submit(ngspice, folder, f"model_tran_c{CODES[2]}",
                                           tran_deck(env, CODES[2], stop_us))
-        for job in drive_jobs.values():
+        for job in [dc_job, *drive_jobs.values()]:
             job.result()
         windows["settle"] = settle_windows(fdrive["high0"], HOLD_END_NS)
         runs = {"ac": labels, "mim": sizes,
                 "drive": {k: drive_results(folder / f"drive_{k}.txt", fdrive[k], windows[k])
                           for k in ("high0", "high63", "low")},
-                "settle": drive_results(folder / "drive_settle.txt", fdrive["high0"], windows["settle"])}
+                "settle": drive_results(folder / "drive_settle.txt", fdrive["high0"], windows["settle"]),
+                "fine_dc": read_fine_dc(folder / "fine_dc.txt"),
+                "fine_drive": {k: drive_results(folder / f"drive_fine{k:03d}.txt", fdrive["high0"],
+                                                windows[f"fine{k:03d}"])[0] for k in FINE_PLATEAUS}}
         p = fit_parameters(folder, env, vcore, units, unit_index, plate_index, plates, runs, fdrive)
         (folder / "model_fit.json").write_text(json.dumps(p, indent=1) + "\n")
         fit.write_params(folder / "gentle_tank_params.svh", p,
                          f"scripts/model_bench.py at corner {env['corner']} in {folder}")
-        models = run_models(folder, vcore)
+        models, fine = run_models(folder, vcore)
         for job in tran_jobs.values():
             job.result()
-    return p, models, tran_readings(folder)
+    return p, models, fine, tran_readings(folder)
 
 
-def figures(p, models, tran):
+def figures(p, models, fine, tran):
     table, worst = errors(models, tran)
-    out = [("freq_error_pct", worst)]
+    out = [("freq_error_pct", worst)] + fine_figures(fine)
     for c in CODES:
         out += [(f"freq_tran_c{c}_mhz", tran[c]),
                 (f"freq_icarus_c{c}_mhz", models["icarus"][c]["freq"]),
@@ -425,7 +589,9 @@ def figures(p, models, tran):
     out += [("l_tank_nh", p["l_tank"] * 1e9), ("g_tank_ms", p["g_tank"] * 1e3),
             ("c_buf_ff", p["c_buf"] * 1e15), ("c_fixed_ff", p["c_fixed"] * 1e15),
             ("tau_gate_ns", p["tau_gate_ns"]), ("gate_deficit_pct", 100 * p["gate_deficit"]),
-            ("model_vmin_c0_mv", 1e3 * model_vmin(p, 0)), ("model_vmin_c63_mv", 1e3 * model_vmin(p, 63))]
+            ("model_vmin_c0_mv", 1e3 * model_vmin(p, 0)), ("model_vmin_c63_mv", 1e3 * model_vmin(p, 63)),
+            ("model_vmin_c63_f0_mv", 1e3 * model_vmin(p, 63, 0)),
+            ("model_vmin_c63_f511_mv", 1e3 * model_vmin(p, 63, FINE_TOP))]
     return out, table
 
 
@@ -472,9 +638,9 @@ def main(argv=None):
             out = [(f"freq_tran_c{c}_mhz", readings[c][0]) for c in CODES]
             out += drift_figures(readings)
         else:
-            p, models, readings = bench(folder, env, vcore, o.stop_us, o.jobs)
+            p, models, fine, readings = bench(folder, env, vcore, o.stop_us, o.jobs)
             tran = {c: readings[c][0] for c in CODES}
-            out, table = figures(p, models, tran)
+            out, table = figures(p, models, fine, tran)
             out += drift_figures(readings)
         for name, value in out:
             if not np.isfinite(value):

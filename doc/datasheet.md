@@ -49,9 +49,9 @@ The logic is synthesised with Yosys onto sky130_fd_sc_hd cells (41 cells) for th
 
 ## Real-number model
 
-`model/gentle_tank_model.sv` maps the core rail, the code and en to the frequency, the tank amplitude, the buffer output and a running flag, with the start-up envelope after the rail or en rises. It runs in Icarus and Verilator alike, evaluated every 1 ns. The frequency is 1/(2 pi sqrt(L C)), with C the sum of the fixed plate, each bit's capacitance on or off, the pair's capacitance against the rail, the buffer input and a large-signal term against the amplitude. The envelope grows at -G_net/2C from the 1 mV kick and settles where the net conductance at the amplitude crosses zero, and the model does not start where the small-signal net conductance is positive. After the rail step or en the frequency starts low by the gate-bias deficit and recovers with the gate time constant. `model/README.md` gives the equations and parameters in full.
+`model/gentle_tank_model.sv` maps the core rail, the code, the fine code and en to the frequency, the tank amplitude, the buffer output and a running flag, with the start-up envelope after the rail or en rises, and gives lo_div, the frequency divided by 4, as a clock. It runs in Icarus and Verilator alike, evaluated every 1 ns. The frequency is 1/(2 pi sqrt(L C)), with C the sum of the fixed plate, each bit's capacitance on or off, the pair's capacitance against the rail, the fine control's offset, the buffer input and a large-signal term against the amplitude. The envelope grows at -G_net/2C from the 1 mV kick and settles where the net conductance at the amplitude crosses zero, and the model does not start where the small-signal net conductance is positive. After the rail step or en the frequency starts low by the gate-bias deficit and recovers with the gate time constant. `model/README.md` gives the equations and parameters in full.
 
-The command bench `model` (`scripts/model_bench.py`) fits the parameters at each corner from runs of the blocks alone, wired in a fixture of their own (`benches/model_core.spi`): AC runs of the tank, the buffer input, one MIM unit, the bank at code 0 and each single bit, and the core against the rail from 50 to 200 mV, and transients with the drains driven by a sine in eight amplitude steps. It then runs the model in Icarus and in Verilator, and compares the settled model frequency with 1.5 us transients of the whole circuit through the top level (`cells/gentle_tank.spice`) at codes 0, 32 and 63. Only the fixture runs fit, and only the top-level runs compare, so a fault in the top level's wiring moves the comparison and not the model.
+The command bench `model` (`scripts/model_bench.py`) fits the parameters at each corner from runs of the blocks alone, wired in a fixture of their own (`benches/model_core.spi`): AC runs of the tank, the buffer input, one MIM unit, the bank at code 0 and each single bit, and the core against the rail from 50 to 200 mV, and transients with the drains driven by a sine in eight amplitude steps. The fine control's vg and vx come from a dc sweep of the fixture over the fine code, and its offsets from AC at fine codes 0, 256 and 511 and from transients driven at the settled amplitude at six fine codes. It then runs the model in Icarus and in Verilator, and compares the settled model frequency with 1.5 us transients of the whole circuit through the top level (`cells/gentle_tank.spice`) at codes 0, 32 and 63 with the fine code at 256. It also sweeps the model's fine code and prints its fine range and steps beside the fine_step bench's rows. Only the fixture runs fit, and only the top-level runs compare, so a fault in the top level's wiring moves the comparison and not the model.
 
 ## Layout
 

@@ -69,3 +69,7 @@ Flops and clock inverter at L = 0.5 um cut the time points that the transient re
 ## Divider cost in every whole-circuit transient
 
 With minimum-length flops and a clkbuf_2 as its load, the first divider made one lo run at tt, code 32, 150 mV take 117 s of CPU against 75.5 s without it, measured one after the other. ngspice's statistics gave 1982 rejected time points against 11, and 28 % more Newton iterations. The flops at 0.3 um and a clkbuf_1 as the counter's clock input (2.1 fF against 2.2 fF, four devices against six) cut the rejected time points to about 770 and the iterations to 22 % more than without the divider. The rest is the 34 devices themselves, each of which the PDK models with internal body nodes (211 more circuit equations), and the iterations of their switching. Flops at 0.5 um saved about 3 % more of a run in 0.6 us runs, and flops with the clock inverter at 0.5 um failed at ss_cold (above).
+
+## Fine control's dc sweep too slow for the model bench
+
+A dc sweep of the model's fixture over all 512 fine codes took about 0.2 s of CPU a point, about 100 s a corner, because every point fell back to gmin stepping (ngspice runs of the fixture at tt outside the project). With lo_bias's pmos reference (xmp1, xmp2 and xrp with its 5 uA sink) taken out no point needed gmin stepping, while looser tolerances and more iterations (itl2 up to 1000) changed nothing. The reference was left as it is, because its operating point and transients are sound. The model bench samples every 16 codes and the top of each half instead, linear between the samples. Applied to the fine_step bench's per-code sweep at tt, that sampling moved the fine range by less than 0.1 kHz and the largest and smallest step by at most 0.2 %.
