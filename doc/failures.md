@@ -72,4 +72,4 @@ With minimum-length flops and a clkbuf_2 as its load, the first divider made one
 
 ## Fine control's dc sweep too slow for the model bench
 
-A dc sweep of the model's fixture over all 512 fine codes took about 0.2 s of CPU a point, about 100 s a corner, because every point fell back to gmin stepping (ngspice runs of the fixture at tt outside the project). With lo_bias's pmos reference (xmp1, xmp2 and xrp with its 5 uA sink) taken out no point needed gmin stepping, while looser tolerances and more iterations (itl2 up to 1000) changed nothing. The reference was left as it is, because its operating point and transients are sound. The model bench samples every 16 codes and the top of each half instead, linear between the samples. Applied to the fine_step bench's per-code sweep at tt, that sampling moved the fine range by less than 0.1 kHz and the largest and smallest step by at most 0.2 %.
+A dc sweep of the model's fixture over all 512 fine codes took about 0.25 s of CPU a point, over 100 s a corner, because every point fell back to gmin stepping (ngspice runs of the fixture at tt outside the project). With lo_bias's pmos reference (xmp1, xmp2 and xrp with its 5 uA sink) taken out no point needed gmin stepping, while looser tolerances and more iterations (itl2 up to 1000) changed nothing. The reference was left as it is, because its operating point and transients are sound. The model bench samples every 16 codes and the top of each half instead, linear between the samples. Applied to the fine_step bench's per-code sweep at tt, that sampling moved the fine range by less than 0.1 kHz and the largest and smallest step by at most 0.2 %.
