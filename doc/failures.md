@@ -98,3 +98,7 @@ The fine-step bench's dc sweep of 512 codes took about 120 s at ff_hot, because 
 
 With the varactors drawn in the core, vx runs 234 um along the core's top edge on met2 and carries 25 fF to vss in the extraction, beside the 35 fF MIM of the fine control. In the fine-step bench the lower plateaus (codes 64, 128 and 192) then drifted by -10.2 kHz on average over coarse codes 0, 32 and 63 at tt and ff_hot, against -4.0 kHz before the varactors were drawn, and by up to -26 kHz (ff_hot, code 0, plateau 64, against -18 kHz), while the plateaus that hold vx still (0, 256 and 511) stayed near -1.7 kHz (`signoff sim` runs of fine_step at tt and ff_hot on both sources). With its coupling to the tank nodes the wiring adds about 30 fF to vx, which lengthens the time constant of the 270 kOhm feed by about 8 ns. The MIM was cut from 4 to 2 um square (34 to 9 fF), so that vx keeps about the capacitance it had. The same runs then give -4.0 kHz on average and -12.5 kHz at most.
 
+
+## Fine control's dc sweep too slow for the model bench
+
+A dc sweep of the model's fixture over all 512 fine codes took about 0.25 s of CPU a point, over 100 s a corner, because every point fell back to gmin stepping (ngspice runs of the fixture at tt outside the project). With lo_bias's pmos reference (xmp1, xmp2 and xrp with its 5 uA sink) taken out no point needed gmin stepping, while looser tolerances and more iterations (itl2 up to 1000) changed nothing. The reference was left as it is, because its operating point and transients are sound. The model bench samples every 16 codes and the top of each half instead, linear between the samples. Applied to the fine_step bench's per-code sweep at tt, that sampling moved the fine range by less than 0.1 kHz and the largest and smallest step by at most 0.2 %.
