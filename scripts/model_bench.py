@@ -130,7 +130,7 @@ def dc_deck(env, vcore):
               "* every point falls back to gmin stepping through lo_bias's pmos reference",
               "option reltol=1e-5 vntol=1e-9 abstol=1e-14 rshunt=1e12",
               f"dc vindex 0 {len(FINE_SAMPLES) - 1} 1",
-              "let code = v(fcode)", "let gate = v(vg)", "let varactor = v(xfine.vx)",
+              "let code = v(fcode)", "let gate = v(vg)", "let varactor = v(vx)",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata fine_dc.txt code gate varactor",
               ".endc", ".end", ""]
