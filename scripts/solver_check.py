@@ -129,7 +129,10 @@ def readings(out, bench, corner):
     for run_corner, params, _, folder in runs(out, bench, [corner]):
         if run_corner != corner:
             continue
-        label = ", ".join(f"{k}={params[k]}" for k in ("code", "vcore", "flo") if k in params)
+        # a bench without a row of its own runs at the corner's rail
+        point = {"vcore": "0.15", **params}
+        label = ", ".join(f"{k}={float(point[k]):g}" for k in ("code", "vcore", "flo")
+                          if k in point)
         if bench.startswith("trim"):
             values = trim_figures(folder)
         else:
