@@ -98,7 +98,18 @@ The fine-step bench's dc sweep of 512 codes took about 120 s at ff_hot, because 
 
 With the varactors drawn in the core, vx runs 234 um along the core's top edge on met2 and carries 25 fF to vss in the extraction, beside the 35 fF MIM of the fine control. In the fine-step bench the lower plateaus (codes 64, 128 and 192) then drifted by -10.2 kHz on average over coarse codes 0, 32 and 63 at tt and ff_hot, against -4.0 kHz before the varactors were drawn, and by up to -26 kHz (ff_hot, code 0, plateau 64, against -18 kHz), while the plateaus that hold vx still (0, 256 and 511) stayed near -1.7 kHz (`signoff sim` runs of fine_step at tt and ff_hot on both sources). With its coupling to the tank nodes the wiring adds about 30 fF to vx, which lengthens the time constant of the 270 kOhm feed by about 8 ns. The MIM was cut from 4 to 2 um square (34 to 9 fF), so that vx keeps about the capacitance it had. The same runs then give -4.0 kHz on average and -12.5 kHz at most.
 
-
 ## Fine control's dc sweep too slow for the model bench
 
 A dc sweep of the model's fixture over all 512 fine codes took about 0.25 s of CPU a point, over 100 s a corner, because every point fell back to gmin stepping (ngspice runs of the fixture at tt outside the project). With lo_bias's pmos reference (xmp1, xmp2 and xrp with its 5 uA sink) taken out no point needed gmin stepping, while looser tolerances and more iterations (itl2 up to 1000) changed nothing. The reference was left as it is, because its operating point and transients are sound. The model bench samples every 16 codes and the top of each half instead, linear between the samples. Applied to the fine_step bench's per-code sweep at tt, that sampling moved the fine range by less than 0.1 kHz and the largest and smallest step by at most 0.2 %.
+
+## Vmin sweep failed on a circuit without resonance
+
+With the searched vmin sweep (coarse AC grid, then 1 MHz around the crossing), the planted fault cc_own_drain gave no vdd_min at ff_hot, code 0, instead of a missed row. The faulted core has no zero of Im Y in 250 to 600 MHz at some rails, so `meas ... when ydi=0` failed, the band of the fine sweep was undefined and ngspice divided by zero, and signoff took the failed measure as a run without a value. The sweep now finds the first sign change of Im Y itself, counts a grid without one as a point without start-up, and interpolates Re Y between the two grid points as meas did. The nominal figures are unchanged (53.533, 53.620 and 53.686 mV at tt), and the faulted run gives 150 mV, the end of the sweep.
+
+## Operating points of the whole circuit in the transient fallback
+
+In 2 of the 30 mismatch samples of the vmin bench at tt, code 32, the operating points of the sweep failed Newton, both gmin steppings and source stepping, and ngspice fell back to its transient op. In a run of the whole configuration on a loaded machine one of them ran 212 s and the other did not finish within signoff's 30 minutes, against about 35 to 90 s for the others. Runs of that sample's deck outside the project converged at once when the buffer's and the divider's internal nodes were set near their solution, or without the fine control's varactors. With no LO, lo_p equals lo_n and the divider's comparator rests at sq = 1.13 V at tt, only about 0.3 V above its clock inverter's threshold, and at 0.85 V, on the threshold, in that sample, where clk and both flops sit mid-rail. Every other operating point of the circuit also needs dynamic gmin stepping (0.1 to 0.3 s a point), which the runs traced to lo_bias with the rest of the circuit enabled. The vmin bench may now run an hour. A divider that rests firmly with clk low under mismatch is the fix, and it is not yet made (Limitations in the datasheet).
+
+## CI over its CPU budget with the fine control and the divider
+
+The fine control's 49 devices with its nine kit drivers, and the divider's 34 devices, took a whole-circuit transient from about 12.5 to 26.7 s of CPU over the same 300 ns (lo bench at tt, code 32, runs of the deck outside the project with either block left out: 30 % for the fine control and 23 % for the divider). With the fine-step and vmin_fine benches and the divider bench, CI rose from 13,906 to 22,580 s of CPU. ngspice's device bypass, which skips a device whose terminal voltages have not moved, cut a lo run from 124 to 105 s, and an 80 ps step cut it to 87 s (doc/solver_check.md).
