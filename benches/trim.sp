@@ -25,10 +25,8 @@ rcode5 code_src5 code_in5 1k
 
 .control
 save v(outp) v(outn)
-* bypass skips the devices whose terminals have not moved, such as the static fine
-* control's, and agrees with a run without it (doc/solver_check.md)
+* no device bypass here: it moved the trim frequencies by up to 0.18 MHz (doc/failures.md)
 option klu
-option bypass=1
 tran 40p 14.4u 0 40p
 let vdiff = v(outp)-v(outn)
 set wr_singlescale

@@ -13,12 +13,9 @@ REFERENCE_STEP = "40p"
 BYPASS = re.compile(r"^option bypass=1\n", re.M)
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.M)
 
-# the trim bench is compared over its first five codes, which both decks hold
-TRIM_STOP = "2.4u"
-TRIM_CODES = 5
-
 # each bench at its slowest point, with the figures compared and how closely each must agree;
-# a frequency read at a longer step is low by about (2 pi f h)^2 / 12, so it is listed, not judged
+# a frequency read at a longer step is low by about (2 pi f h)^2 / 12, and no row reads these
+# frequencies or the start-up growth (at least 2) closely, so they are listed, not judged
 CASES = {
     "lo": (["code=63", "vcore=0.1,0.15"],
            [("out_mvpk", "rel", 1.0), ("tank_mvpk", "rel", 1.0), ("power_mw", "rel", 1.0),
@@ -27,10 +24,9 @@ CASES = {
     "startup": (["code=63"], [("settle_us", "abs", 0.02), ("final_mvpk", "rel", 1.0)]),
     "fsettle_rail": (["code=63"], [("settle_us", "abs", 0.05), ("final_mhz", "listed", None)]),
     "fsettle_en": (["code=0"], [("settle_us", "abs", 0.05), ("final_mhz", "listed", None)]),
-    "vmin": (["code=63"], [("vmin_mv", "abs", 0.01), ("growth", "rel", 2.0)]),
-    "trim": ([], [(f"f{code}_mhz", "abs", 0.02) for code in range(TRIM_CODES)]),
+    "vmin": (["code=63"], [("vmin_mv", "abs", 0.01), ("growth", "listed", None)]),
     "pnoise": (["code=32", "vcore=0.2"], [("pn_200k_dbc", "abs", 0.1), ("amp_mvpk", "rel", 1.0),
-                                          ("f0_mhz", "abs", 0.05)]),
+                                          ("f0_mhz", "listed", None)]),
     "power_blocks": (["code=32"], [(f"power_{block}_mw", "rel", 1.0)
                                    for block in ("core", "buffer", "bias", "divider")]),
     "fine_step": (["code=63"], [("fine_range_mhz", "abs", 0.05), ("fine_step_max_khz", "abs", 1.0),
@@ -46,10 +42,6 @@ def reference_deck(text, stop=None):
     text = BYPASS.sub("", text)
     return TRAN.sub(lambda m: f"tran {REFERENCE_STEP} {stop or m[2]} {m[3]} {REFERENCE_STEP}{m[5]}",
                     text)
-
-
-def shortened(text, stop):
-    return TRAN.sub(lambda m: f"tran {m[1]} {stop} {m[3]} {m[4]}{m[5]}", text)
 
 
 def levers(text):
@@ -72,23 +64,14 @@ def deck_text(name):
     return entry, text
 
 
-def trim_post(entry):
-    return re.sub(r"--codes \d+", f"--codes {TRIM_CODES}", entry["post"])
-
-
 def write_config(folder):
     lines = ['include = "signoff/gentle_tank.toml"']
     used = {}
     for name in CASES:
         entry, text = deck_text(name)
         used[name] = levers(text)
-        if name == "trim":
-            variants = {"trim_short": shortened(text, TRIM_STOP),
-                        "trim_short_ref": reference_deck(text, TRIM_STOP)}
-            post = trim_post(entry)
-        else:
-            variants = {f"{name}_ref": reference_deck(text)}
-            post = entry.get("post")
+        variants = {f"{name}_ref": reference_deck(text)}
+        post = entry.get("post")
         for bench, deck in variants.items():
             path = folder / f"{bench}.sp"
             path.write_text(deck)
@@ -102,19 +85,6 @@ def write_config(folder):
     config = folder / "check.toml"
     config.write_text("\n".join(lines) + "\n")
     return config.relative_to(ROOT), used
-
-
-def trim_figures(folder):
-    """Per-code frequencies from the code,freq_mhz lines of the trim post's csv."""
-    out = {}
-    path = folder / "trim.csv"
-    if not path.is_file():
-        return out
-    for line in path.read_text().splitlines():
-        m = re.fullmatch(r"(\d+),(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", line.strip())
-        if m:
-            out[f"f{int(m[1])}_mhz"] = float(m[2])
-    return out
 
 
 def cpu_seconds(folder):
@@ -133,10 +103,7 @@ def readings(out, bench, corner):
         point = {"vcore": "0.15", **params}
         label = ", ".join(f"{k}={float(point[k]):g}" for k in ("code", "vcore", "flo")
                           if k in point)
-        if bench.startswith("trim"):
-            values = trim_figures(folder)
-        else:
-            values = {**figures(folder, "run.log"), **figures(folder)}
+        values = {**figures(folder, "run.log"), **figures(folder)}
         found[label] = (values, cpu_seconds(folder))
     return found
 
@@ -157,8 +124,7 @@ def compare():
     rows, cpu = [], []
     for name, (_, checks) in CASES.items():
         out = f"{OUT}/{name}"
-        new_bench, ref_bench = ("trim_short", "trim_short_ref") if name == "trim" \
-            else (name, f"{name}_ref")
+        new_bench, ref_bench = name, f"{name}_ref"
         for corner in CORNERS:
             new = readings(out, new_bench, corner)
             ref = readings(out, ref_bench, corner)
@@ -178,16 +144,19 @@ def cell(x, digits=4):
 
 
 def tolerance(kind, limit):
-    return {"rel": f"{limit:g} %", "abs": f"{limit:g}", "listed": "not judged"}[kind]
+    if kind == "listed":
+        return "not judged"
+    return f"{limit:g} %" if kind == "rel" else f"{limit:g}"
 
 
-def write_doc(results, used, rows, cpu, wall):
+def write_doc(results, used, rows, cpu, wall, report=False):
     lines = ["# Solver levers against the reference settings", "",
              f"Made by `make solver-check` (`scripts/solver_check.py`) from {revision()}, "
-             f"in {wall:.0f} s of wall time. Each bench of the table ran as committed and as a "
+             + ("rewritten from the run folders of the check before (`--report`). " if report
+                else f"in {wall:.0f} s of wall time. ")
+             + "Each bench of the table ran as committed and as a "
              f"copy with the reference settings (no device bypass, a {REFERENCE_STEP} maximum "
-             "step), at ss_cold and ff_hot, at its slowest code. The trim bench is compared over "
-             f"its first {TRIM_CODES} codes, both decks cut to {TRIM_STOP}. "
+             "step), at ss_cold and ff_hot, at its slowest code. "
              "Seconds are each run's wall time, one ngspice thread a run, taken from its "
              "run.log.cmd to its run.log, so they stand for its processor time only where the "
              "machine was not shared.", "",
@@ -212,17 +181,30 @@ def write_doc(results, used, rows, cpu, wall):
 def body():
     parser = argparse.ArgumentParser(prog="solver_check.py")
     parser.add_argument("--jobs", type=int, default=JOBS, help="cores of each signoff sim call")
-    jobs = parser.parse_args().jobs
+    parser.add_argument("--report", action="store_true",
+                        help="rewrite the record from the run folders of the last check")
+    args = parser.parse_args()
     start = time.time()
-    folder = fresh(OUT)
+    if args.report:
+        folder = ROOT / OUT
+        if not (folder / "check.toml").is_file():
+            raise RunError(f"{OUT} holds no earlier check to report")
+    else:
+        folder = fresh(OUT)
     config, used = write_config(folder)
     results = []
     for name, (at, _) in CASES.items():
-        benches = ["trim_short", "trim_short_ref"] if name == "trim" else [name, f"{name}_ref"]
-        results.append(signoff_sim(config, benches, f"{OUT}/{name}", CORNERS, at=at, jobs=jobs,
-                                   log=f"{OUT}/{name}.log"))
+        benches = [name, f"{name}_ref"]
+        if args.report:
+            command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(CORNERS),
+                       "--out", f"{OUT}/{name}", "-j", str(args.jobs), "--samples", "0"]
+            command += [part for item in at for part in ("--at", item)]
+            results.append((" ".join(command), "not kept by the earlier run", ""))
+            continue
+        results.append(signoff_sim(config, benches, f"{OUT}/{name}", CORNERS, at=at,
+                                   jobs=args.jobs, log=f"{OUT}/{name}.log"))
     rows, cpu = compare()
-    write_doc(results, used, rows, cpu, time.time() - start)
+    write_doc(results, used, rows, cpu, time.time() - start, args.report)
     misses = [r for r in rows if r[-1] in ("differs", "missing")]
     print(f"wrote {DOC.relative_to(ROOT)}: {len(misses)} of {len(rows)} readings differ or are"
           " missing")

@@ -28,7 +28,6 @@ def test_reference_deck_drops_bypass_and_restores_the_step():
 def test_reference_deck_can_cut_the_record():
     ref = solver_check.reference_deck(DECK, "2.4u")
     assert "tran 40p 2.4u 0 40p\n" in ref
-    assert "tran 80p 2.4u 0 80p\n" in solver_check.shortened(DECK, "2.4u")
 
 
 def test_a_deck_without_one_tran_line_is_refused():
@@ -55,13 +54,13 @@ def test_verdict_in_both_orders_and_for_missing_values():
     assert solver_check.verdict("listed", None, 374.1, 375.1) == "listed"
 
 
-def test_trim_csv_is_read_per_code_and_garbled_lines_are_skipped(tmp_path):
-    (tmp_path / "trim.csv").write_text("code,freq_mhz\n0,430.5\n1,429.1\nx,y\n")
-    assert solver_check.trim_figures(tmp_path) == {"f0_mhz": 430.5, "f1_mhz": 429.1}
-    assert solver_check.trim_figures(tmp_path / "none") == {}
-
-
 def test_every_compared_bench_deck_holds_one_tran_line():
     for name in solver_check.CASES:
         _, text = solver_check.deck_text(name)
         assert len(solver_check.TRAN.findall(text)) == 1, name
+
+
+def test_tolerance_text_of_every_kind():
+    assert solver_check.tolerance("rel", 1.0) == "1 %"
+    assert solver_check.tolerance("abs", 0.05) == "0.05"
+    assert solver_check.tolerance("listed", None) == "not judged"

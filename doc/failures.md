@@ -113,3 +113,7 @@ In 2 of the 30 mismatch samples of the vmin bench at tt, code 32, the operating 
 ## CI over its CPU budget with the fine control and the divider
 
 The fine control's 49 devices with its nine kit drivers, and the divider's 34 devices, took a whole-circuit transient from about 12.5 to 26.7 s of CPU over the same 300 ns (lo bench at tt, code 32, runs of the deck outside the project with either block left out: 30 % for the fine control and 23 % for the divider). With the fine-step and vmin_fine benches and the divider bench, CI rose from 13,906 to 22,580 s of CPU. ngspice's device bypass, which skips a device whose terminal voltages have not moved, cut a lo run from 124 to 105 s, and an 80 ps step cut it to 87 s (doc/solver_check.md).
+
+## Device bypass moved the trim frequencies
+
+With ngspice's device bypass in the trim bench, codes 0 to 3 read 0.158 to 0.178 MHz low at ss_cold and 0.063 to 0.076 MHz high at ff_hot against the same deck without it (`make solver-check` at revision fe6d037, when the trim bench was among its cases, records cut to 2.4 us and read with trim_figures.py's code windows), while the steps between codes moved by at most 0.02 MHz. The trim rows read absolute frequencies, so the trim bench and the model bench's comparison runs keep the default evaluation, and only benches whose rows read amplitude, power, settling, steps or the minimum supply use bypass.
