@@ -116,4 +116,4 @@ The fine control's 49 devices with its nine kit drivers, and the divider's 34 de
 
 ## Device bypass moved the trim frequencies
 
-With ngspice's device bypass in the trim bench, codes 0 to 3 read 0.158 to 0.178 MHz low at ss_cold and 0.063 to 0.076 MHz high at ff_hot against the same deck without it (`make solver-check` at revision fe6d037, when the trim bench was among its cases, records cut to 2.4 us and read with trim_figures.py's code windows), while the steps between codes moved by at most 0.02 MHz. The trim rows read absolute frequencies, so the trim bench and the model bench's comparison runs keep the default evaluation, and only benches whose rows read amplitude, power, settling, steps or the minimum supply use bypass.
+With ngspice's device bypass in the trim bench, codes 0 to 3 read 0.158 to 0.178 MHz low at ss_cold and 0.063 to 0.076 MHz high at ff_hot against the same deck without it (`make solver-check` started at revision ec32f84, when the trim bench was among its cases, records cut to 2.4 us and read with trim_figures.py's code windows), while the steps between codes moved by at most 0.02 MHz. The trim rows read absolute frequencies, so the trim bench and the model bench's comparison runs keep the default evaluation, and only benches whose rows read amplitude, power, settling, steps or the minimum supply use bypass.

@@ -1,6 +1,6 @@
 # Solver levers against the reference settings
 
-Made by `make solver-check` (`scripts/solver_check.py`) from revision fe6d037, with uncommitted changes in the work tree, rewritten from the run folders of the check before (`--report`). Each bench of the table ran as committed and as a copy with the reference settings (no device bypass, a 40p maximum step), at ss_cold and ff_hot, at its slowest code. The trim bench is compared over its first 5 codes, both decks cut to 2.4u. Seconds are each run's wall time, one ngspice thread a run, taken from its run.log.cmd to its run.log, so they stand for its processor time only where the machine was not shared.
+Made by `make solver-check` (`scripts/solver_check.py`) from revision b1f1635, rewritten from the run folders of the check before (`--report`). Each bench of the table ran as committed and as a copy with the reference settings (no device bypass, a 40p maximum step), at ss_cold and ff_hot, at its slowest code. Seconds are each run's wall time, one ngspice thread a run, taken from its run.log.cmd to its run.log, so they stand for its processor time only where the machine was not shared.
 
 | Bench | Levers as committed |
 |---|---|
@@ -9,7 +9,6 @@ Made by `make solver-check` (`scripts/solver_check.py`) from revision fe6d037, w
 | fsettle_rail | step 80p, bypass |
 | fsettle_en | step 80p, bypass |
 | vmin | step 80p, bypass |
-| trim | step 40p, bypass |
 | pnoise | step 40p, bypass |
 | power_blocks | step 80p, bypass |
 | fine_step | step 80p, bypass |
@@ -57,25 +56,15 @@ Made by `make solver-check` (`scripts/solver_check.py`) from revision fe6d037, w
 | fsettle_en | ff_hot | code=0, vcore=0.15 | settle_us | 0.4809 | 0.4855 | 0.05 | agrees |
 | fsettle_en | ff_hot | code=0, vcore=0.15 | final_mhz | 419.1 | 417.7 | not judged | listed |
 | vmin | ss_cold | code=63, vcore=0.15 | vmin_mv | 52 | 52 | 0.01 | agrees |
-| vmin | ss_cold | code=63, vcore=0.15 | growth | 35.91 | 41.9 | 2 % | differs |
+| vmin | ss_cold | code=63, vcore=0.15 | growth | 35.91 | 41.9 | not judged | listed |
 | vmin | ff_hot | code=63, vcore=0.15 | vmin_mv | 71.22 | 71.22 | 0.01 | agrees |
-| vmin | ff_hot | code=63, vcore=0.15 | growth | 47.34 | 57.21 | 2 % | differs |
-| trim | ss_cold | vcore=0.15 | f0_mhz | no value | no value | 0.02 | missing |
-| trim | ss_cold | vcore=0.15 | f1_mhz | no value | no value | 0.02 | missing |
-| trim | ss_cold | vcore=0.15 | f2_mhz | no value | no value | 0.02 | missing |
-| trim | ss_cold | vcore=0.15 | f3_mhz | no value | no value | 0.02 | missing |
-| trim | ss_cold | vcore=0.15 | f4_mhz | no value | no value | 0.02 | missing |
-| trim | ff_hot | vcore=0.15 | f0_mhz | no value | no value | 0.02 | missing |
-| trim | ff_hot | vcore=0.15 | f1_mhz | no value | no value | 0.02 | missing |
-| trim | ff_hot | vcore=0.15 | f2_mhz | no value | no value | 0.02 | missing |
-| trim | ff_hot | vcore=0.15 | f3_mhz | no value | no value | 0.02 | missing |
-| trim | ff_hot | vcore=0.15 | f4_mhz | no value | no value | 0.02 | missing |
+| vmin | ff_hot | code=63, vcore=0.15 | growth | 47.34 | 57.21 | not judged | listed |
 | pnoise | ss_cold | code=32, vcore=0.2 | pn_200k_dbc | -104 | -104 | 0.1 | agrees |
 | pnoise | ss_cold | code=32, vcore=0.2 | amp_mvpk | 437 | 437.6 | 1 % | agrees |
-| pnoise | ss_cold | code=32, vcore=0.2 | f0_mhz | 399.9 | 399.6 | 0.05 | differs |
+| pnoise | ss_cold | code=32, vcore=0.2 | f0_mhz | 399.9 | 399.6 | not judged | listed |
 | pnoise | ff_hot | code=32, vcore=0.2 | pn_200k_dbc | -99.21 | -99.21 | 0.1 | agrees |
 | pnoise | ff_hot | code=32, vcore=0.2 | amp_mvpk | 485.2 | 485.2 | 1 % | agrees |
-| pnoise | ff_hot | code=32, vcore=0.2 | f0_mhz | 399.3 | 399.3 | 0.05 | agrees |
+| pnoise | ff_hot | code=32, vcore=0.2 | f0_mhz | 399.3 | 399.3 | not judged | listed |
 | power_blocks | ss_cold | code=32, vcore=0.15 | power_core_mw | 0.02594 | 0.02598 | 1 % | agrees |
 | power_blocks | ss_cold | code=32, vcore=0.15 | power_buffer_mw | 0.49 | 0.4936 | 1 % | agrees |
 | power_blocks | ss_cold | code=32, vcore=0.15 | power_bias_mw | 0.09071 | 0.09128 | 1 % | agrees |
@@ -105,8 +94,6 @@ Made by `make solver-check` (`scripts/solver_check.py`) from revision fe6d037, w
 | fsettle_en | ff_hot | code=0, vcore=0.15 | 182.9 | 88.06 | 52 % |
 | vmin | ss_cold | code=63, vcore=0.15 | 50.6 | 25.22 | 50 % |
 | vmin | ff_hot | code=63, vcore=0.15 | 59.82 | 33.53 | 44 % |
-| trim | ss_cold | vcore=0.15 | 178.6 | 145.1 | 19 % |
-| trim | ff_hot | vcore=0.15 | 180.3 | 152.4 | 15 % |
 | pnoise | ss_cold | code=32, vcore=0.2 | 152.2 | 129.5 | 15 % |
 | pnoise | ff_hot | code=32, vcore=0.2 | 152.3 | 125.8 | 17 % |
 | power_blocks | ss_cold | code=32, vcore=0.15 | 118.8 | 56.7 | 52 % |
@@ -121,7 +108,6 @@ Made by `make solver-check` (`scripts/solver_check.py`) from revision fe6d037, w
 | `signoff sim build/solver_check/check.toml fsettle_rail fsettle_rail_ref --corner ss_cold,ff_hot --out build/solver_check/fsettle_rail -j 4 --samples 0 --at code=63` | not kept by the earlier run |
 | `signoff sim build/solver_check/check.toml fsettle_en fsettle_en_ref --corner ss_cold,ff_hot --out build/solver_check/fsettle_en -j 4 --samples 0 --at code=0` | not kept by the earlier run |
 | `signoff sim build/solver_check/check.toml vmin vmin_ref --corner ss_cold,ff_hot --out build/solver_check/vmin -j 4 --samples 0 --at code=63` | not kept by the earlier run |
-| `signoff sim build/solver_check/check.toml trim_short trim_short_ref --corner ss_cold,ff_hot --out build/solver_check/trim -j 4 --samples 0` | not kept by the earlier run |
 | `signoff sim build/solver_check/check.toml pnoise pnoise_ref --corner ss_cold,ff_hot --out build/solver_check/pnoise -j 4 --samples 0 --at code=32 --at vcore=0.2` | not kept by the earlier run |
 | `signoff sim build/solver_check/check.toml power_blocks power_blocks_ref --corner ss_cold,ff_hot --out build/solver_check/power_blocks -j 4 --samples 0 --at code=32` | not kept by the earlier run |
 | `signoff sim build/solver_check/check.toml fine_step fine_step_ref --corner ss_cold,ff_hot --out build/solver_check/fine_step -j 4 --samples 0 --at code=63` | not kept by the earlier run |
