@@ -13,12 +13,12 @@ xm2 outn gn vss vss sky130_fd_pr__nfet_03v3_nvt w=260 l=0.65 nf=26
 xcc1 gp outn sky130_fd_pr__cap_mim_m3_1 w=21 l=21 mult=9 m=9
 xcc2 gn outp sky130_fd_pr__cap_mim_m3_1 w=21 l=21 mult=9 m=9
 
-* gate bias, about 10k: a rail step lifts both gates through cc, and Rg Cc of 80 ns
-* lets them back within 0.1% of the final frequency in well under 1 us
+* gate bias, about 10k: a rail step lifts both gates through cc, and they recover with
+* about 136 ns (the model's fit), within 0.1% of the final frequency in under 1 us
 xrg1 gp vg vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrg2 gn vg vss sky130_fd_pr__res_high_po w=0.35 l=10
 
-* replica at a fifth of the pair's width, fed 30 uA from lo_bias
+* replica of 60 um against the pair's 260 um, fed 30 uA from lo_bias
 * about 0.45 uA/um puts vg near 9 mV at ff_hot, where any positive gate bias costs start-up
 * the divider keeps its drain at three times vg, so it stays saturated as vg rises
 xm3 vrep vg vss vss sky130_fd_pr__nfet_03v3_nvt w=60 l=0.65 nf=6

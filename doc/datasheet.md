@@ -4,7 +4,7 @@
 
 gentle-tank is a 402 to 405 MHz local oscillator for a MICS implant transceiver on SKY130. The core is a tail-less cross-coupled pair of native devices (nfet_03v3_nvt, L = 0.65 um, 260 um wide in 26 fingers) with grounded sources, fed at the centre tap of a lumped tank of 104 nH a side with a parallel loss of 2.03 kOhm a side (Q = 7.7). The core rail is 100 to 200 mV through 10 Ohm, and it reaches the centre tap through a 400 um nfet_01v8_lvt header with 18 pF of MIM decoupling (ten 30 x 30 um cells).
 
-The pair starts where its net negative conductance first exceeds the tank, switch and bias losses. In the notation of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II) this is VDD >= phi_t ln[1 + (n / k)(1 + G_P / g_md)], with k the gate coupling ratio. The gates are therefore not tied to the drains. Each gate is cross-coupled to the opposite drain through an 8 pF MIM capacitor (nine 21 um plates, k near 0.92) and biased through about 10 kOhm of res_high_po from vg. vg comes from a native replica at a fifth of the pair's width, fed 30 uA from lo_bias, whose gate is taken from a divider of about 7k over 3.5k from its drain so that it stays saturated. The replica holds the pair near the same inversion level at every corner, and the low resistances let the gates recover from the charge that a rail step couples onto them with a time constant of about 80 ns.
+The pair starts where its net negative conductance first exceeds the tank, switch and bias losses. In the notation of Machado, Radin, Schneider and Galup-Montoro ("A 20 uW, 50 mV, Fully-Integrated Cross-Coupled Oscillator for On-Body IoT Applications", section II) this is VDD >= phi_t ln[1 + (n / k)(1 + G_P / g_md)], with k the gate coupling ratio. The gates are therefore not tied to the drains. Each gate is cross-coupled to the opposite drain through an 8 pF MIM capacitor (nine 21 um plates, k near 0.92) and biased through about 10 kOhm of res_high_po from vg. vg comes from a native replica 60 um wide against the pair's 260 um, fed 30 uA from lo_bias, whose gate is taken from a divider of about 7k over 3.5k from its drain so that it stays saturated. The replica holds the pair near the same inversion level at every corner, and the low resistances let the gates recover from the charge that a rail step couples onto them. The model's fit gives a recovery time constant of 136 ns at tt (model/gentle_tank_params.svh, TAU_GATE_NS), longer than the 80 ns product of the gate resistors and coupling capacitors.
 
 Each drain carries a trim bank of one fixed 4.10 um MIM plate and six binary-weighted branches of 1.66 um unit MIM cells, each branch switched to vss by nfet_01v8 devices of 1.5 um a unit. Code 0 is the highest frequency and code 63 the lowest. The open branches' bottom plates have no DC path. The fixed plate was 4.95 um before the fine control's varactors joined the tank nodes, and was cut by what they add at mid-range.
 
@@ -234,7 +234,7 @@ The ACM estimate (`scripts/acm_vmin.py`, bench `acm`) reads n = 1 + gmbs/gm, g_m
 
 ## Limitations
 
-- The open branches keep the charge that their switches push onto the bottom plates as they open, until leakage restores it. A code reached by a step that opens many branches therefore reads low until then: code 32 after code 31 reads 0.20 MHz low at ss_cold and 0.18 MHz at ff_hot against code 32 held from start-up (doc/trim_check.md). Pull-up devices and slower code edges did not remove it (doc/failures.md), and it is listed in `signoff/pending`. The model leaves it out.
+- The open branches keep the charge that their switches push onto the bottom plates as they open, until leakage restores it. A code reached by a step that opens many branches therefore reads low until then: code 32 after code 31 reads 0.198 MHz low at ss_cold and 0.221 MHz low at ff_hot in the trim bench against code 32 held from start-up, and a record stepped once from code 31 still reads 0.201 and 0.122 MHz low 4 us after the step (doc/trim_check.md, revision 7c67d7f). Pull-up devices and slower code edges did not remove it (doc/failures.md), and it is listed in `signoff/pending`. The model leaves it out.
 - The buffer tails are 150 uA a side, not the 250 uA of the plan, because more current gave no more gain into the 100 fF load. The tail cascode has 0.23 V at ss_cold, below the plan's 0.35 V.
 - The extraction is of capacitance only, and the straps' resistance is the top level's 0.2 Ohm a side. The tank is a lumped model of the project's own, because the PDK has no inductor.
 - The divider's flops are dynamic. With en high and no LO, as while the core rail is below the minimum supply, clk rests low and q1 and q2 hold whatever level leakage gives them (1.08 V at ss_cold, 1.72 V at tt and 1.98 V at ff_hot in 5 us runs of the divider bench without drive, outside the project), lo_div stays low, and the divider draws 15 to 64 uA, mostly in its comparator. These runs had no mismatch.
