@@ -70,7 +70,7 @@ The plan was reviewed against the specification before design work began. The re
    * - R11
      - The steady-state benches read before the frequency has settled, and the stepped trim bench reads the step from code 31 to 32 at ss_cold as 1.34 MHz against 0.94 MHz between settled records.
      - serious
-     - After R10 the lo and pnoise benches run 1.6 us and agree with 4.2 us records within 0.005 MHz, 0.001 dB and 0.01 % at ss_cold and ff_hot. The trim bench agrees with settled records within 0.005 MHz at codes 0, 31 and 63 and at the steps from code 0 to 1 and 62 to 63. It misses at code 32 by 0.198 MHz (ss_cold) and 0.221 MHz (ff_hot), and a record stepped once from code 31 still reads 0.201 MHz low at ss_cold 4 us after the step (0.122 MHz at ff_hot, where leakage is faster), in doc/trim_check.md of revision 7c67d7f. The difference is the open branches' memory of the previous code, not the bench's settling (doc/failures.md). It is listed in ``signoff/pending``.
+     - After R10 the lo, pnoise, start-up and frequency-settling benches run 1.4, 1.6, 1.2 and 2 us, and each agrees with a 4.2 us record at ss_cold and ff_hot within 0.1 MHz, 0.1 dB, 0.01 us and 1 % (doc/trim_check.md, revision 7c67d7f). The trim bench agrees with settled records within 0.005 MHz at codes 0, 31 and 63 and at the steps from code 0 to 1 and 62 to 63. It misses at code 32 by 0.198 MHz (ss_cold) and 0.221 MHz (ff_hot), and a record stepped once from code 31 still reads 0.201 MHz low at ss_cold 4 us after the step (0.122 MHz at ff_hot, where leakage is faster), in doc/trim_check.md of revision 7c67d7f. The difference is the open branches' memory of the previous code, not the bench's settling (doc/failures.md). It is listed in ``signoff/pending``.
      - ``make trim-check`` (doc/trim_check.md)
    * - R12
      - The crossings of ff devices with high capacitors and of ss devices with low capacitors leave only a few MHz at the ends of the band, and the drawn wiring moves the band.
