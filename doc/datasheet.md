@@ -28,6 +28,21 @@ Both halves come from one converter of 256 units of 13 nA. Every unit is a 2 um 
 
 With en low the lo_bias leg is off, so the converter carries nothing, and vx and the current into vg are zero. The decoder is static CMOS on vdd. The block adds 15 uW at tt (the 5 uA leg and 3.3 uA of cells, which flow at every code), and its 49 devices and the nine kit drivers of its pins make a transient of the whole circuit about 55 % slower (doc/failures.md). The varactors are part of xco_core (`cells/xco_core.spice`), which takes vx as a port, and are drawn with it (see Layout). The converter and the decoder are a schematic, to be drawn beside lo_bias (`signoff/pending`).
 
+| fine_tune port | Direction | Use |
+|---|---|---|
+| fine0 to fine8 | in | fine code from the kit's buffers, 1.8 V CMOS |
+| ifine | in | 5 uA from lo_bias, zero with en low |
+| vg | out | current into the pair's gate bias, upper half |
+| vx | out | varactor bias to xco_core, lower half |
+| vdd, vss | supply | 1.8 V, 0 V |
+
+| lo_divider port | Direction | Use |
+|---|---|---|
+| lo_p, lo_n | in | buffer outputs, beside the mixer's 100 fF |
+| en | in | enable, lo_div low and every node static with en low |
+| lo_div | out | LO / 4, 1.8 V CMOS, into tank_ctrl's clock buffer |
+| vdd, vss | supply | 1.8 V, 0 V |
+
 ## Control logic
 
 tank_ctrl (`rtl/tank_ctrl.sv`) runs from the 24 MHz reference. It registers code_in on code_load, so all six switches move on one clock edge, raises en one cycle after enable, and raises ready 48 cycles (2.0 us) after en. enable low drops en and ready at once, through a gate after the registers, and clears the timer. The code register keeps its value while enable is low and resets to 32. ready is a start-up timer, as for a crystal oscillator, and is valid when the core rail is above the minimum supply. It is not an amplitude detector, because such a detector would load the tank.
