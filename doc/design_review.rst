@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began. The reviewers worked concrete cases through it by hand from the kit's model cards. A second set of cases was raised later from the plan and the specification. Each case that held is listed below with the run that now covers it. The figures of R1 to R9 and S1 are schematic figures from the ``signoff run`` of revision 55b9b33 (the vmin, trim and startup benches), except R1, which comes from ``make device-op``. R10 to R13 came from a review of the first cut, and their figures come from the runs named in the last column, on the extracted core unless a row says otherwise.
+The plan was reviewed against the specification before design work began. The reviewers worked concrete cases through it by hand from the kit's model cards. A second set of cases was raised later from the plan and the specification. Each case that held is listed below with the run that now covers it. The figures of R2 to R9 and S1 come from the ``signoff run`` that ``.ci/run`` made on a clean clone of revision fb69749, on the extracted core, except R1, which comes from ``make device-op``. R10 to R13 came from a review of the first cut, and their figures come from the runs named in the last column, on the extracted core unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ The plan was reviewed against the specification before design work began. The re
    * - R2
      - Gates tied to the drains leave the pair in moderate inversion at ff_hot, and the start stays above 90 mV.
      - serious
-     - Gates cross-coupled through 8 pF MIM capacitors and biased from a native replica. vg is 5.7 mV at ff_hot, 15.6 mV at tt and 45.8 mV at ss_cold.
-     - vdd_min, codes 0, 32 and 63 at every corner (69.8 mV worst, ff_hot); function_corners at 100 mV
+     - Gates cross-coupled through 8 pF MIM capacitors and biased from a native replica. At the minimum supply vg is 8.6 mV at ff_hot, 21.7 mV at tt and 49.0 mV at ss_cold.
+     - vdd_min, codes 0, 32 and 63 at every corner (71.2 mV worst, ff_hot, code 63); function_corners at 100 mV
    * - R3
      - The MIM edge term moves a 2 um unit by +23 / -20 %, and a bank of units lands code 63 above the band at ff_hot.
      - serious
@@ -51,16 +51,16 @@ The plan was reviewed against the specification before design work began. The re
      - 64 separate trim transients take about 19 minutes a corner.
      - minor
      - One transient a corner, stepping the code. The step is 200 ns, not 80 ns, because the frequency settles with the gate bias after each code change.
-     - trim, about 2.5 minutes a corner
+     - trim, one 14.4 us transient a corner, about 20 minutes of CPU time with the fine control and the divider
    * - R9
      - A pair sized at tt misses ss_cold at code 63.
      - serious
      - Sized at ff_hot and ss_cold, code 63.
-     - vdd_min at ss_cold, code 63 (48.4 mV)
+     - vdd_min at ss_cold, code 63 (52.0 mV)
    * - S1
      - A diode-connected replica carries no current at 0 V, so any replica current lifts vg at ff_hot and the start rises above 80 mV.
      - serious
-     - The replica's gate is taken from a divider (about 72k over 36k) from its drain, so the replica stays saturated as vg nears 0 V. Its 20 uA feed into 60 um sets 0.33 uA/um.
+     - The replica's gate is taken from a divider from its drain, so the replica stays saturated as vg nears 0 V. After R10 the divider is about 7k over 3.5k and the feed 30 uA into 60 um, 0.5 uA/um.
      - vdd_min at ff_hot and ss_cold, which also print vg_mv
    * - R10
      - After the rail step, and after en rises with the rail present, the frequency starts about 5 % low and settles with about 0.6 us, because the step lifts both gates through Cc and vg recovers through the replica divider (70k in parallel with 35k, behind about 16 pF).
@@ -82,5 +82,30 @@ The plan was reviewed against the specification before design work began. The re
      - minor
      - Corrected. Each figure of the datasheet names the run behind it.
      - doc/datasheet.md against the runs it names
+   * - R14
+     - ``make sim``, the README's command for the main job, failed on a fresh clone, because the target did not draw the core or build the logic's netlist first.
+     - serious
+     - Every make target that simulates depends on the drawn core and the logic's netlist, which are built when missing or older than their sources.
+     - ``make sim`` on a fresh clone of revision 91a07b1 with an empty HOME (exit 0, lo_amplitude 731 mV at tt), and ``.ci/run`` on a fresh clone with an empty HOME, which runs the steps of ``make test``
+   * - R15
+     - CI took 18,220 s of CPU time on 8 cores, over 150 minutes on a machine of 2 cores.
+     - serious
+     - ``.ci/run`` prints the CPU time (user plus system) of every step and of the whole run. The transients use KLU, those whose rows read no absolute frequency use device bypass, the benches that read no frequency or only a frequency against its own final value run at 80 ps, and the records are as short as their flat final windows allow (doc/solver_check.md, doc/trim_check.md). @@R15@@
+     - ``.ci/run`` on a clean clone, its printed CPU time, and the CPU table of the datasheet
+   * - R16
+     - Documents carried first-cut figures, hand products and records from uncommitted work trees.
+     - minor
+     - The figures of this table and of the datasheet now come from the runs they name. The replica is 60 of the pair's 260 um, the gate time constant is the model's fitted one, and the memory of code 32 is given as each record reads it.
+     - each record's header names a committed revision
+   * - R17
+     - Phase noise at ff_hot was worse than the stretch row's -100 dBc/Hz, and the datasheet gave typical only.
+     - minor
+     - The datasheet gives the estimate at every corner. The row stays at typical, where the specification gives it.
+     - ``make pnoise-corners`` at revision 4c00e66: -102.1 (tt), -104.0 (ss_cold) and -99.2 dBc/Hz (ff_hot)
+   * - L5
+     - The CI budget had no line for the steps that are not benches (drawing, DRC, LVS, extraction, synthesis, the flow, the logic and model builds, the unit tests), and every drawn block adds checks and parasitics to every transient.
+     - serious
+     - Those steps are timed on their own lines by ``.ci/run``, and the datasheet's CPU table gives each step and bench of one CI run against the budget.
+     - ``.ci/run``'s printed CPU time against the budget table (@@L5@@)
 
 One finding was not accepted: that ready rises 2 us after en even over a core that does not oscillate. ready is a start-up timer, as for crystal oscillators, and start-up above the minimum supply is what the vdd_min row guarantees at every corner. An amplitude detector would load the tank. tank_ctrl's bench (ctrl_sim) checks that ready rises exactly 48 cycles after en, and that the real-number model is running and within 0.1 % of its final frequency by then. The datasheet states the limitation.
