@@ -97,32 +97,48 @@ In each bank the three small bits sit side by side in the row next to the switch
 
 ## Performance
 
-The figures below come from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision 692260e (wall time 1666 s, SIGNOFF PASS). Every transistor run simulates the extracted core (xco_core, capacitance only) with the schematic netlists of the header, the tank model, the buffer, the bias and the PDK's code drivers. signoff labels such rows "on the schematic", because those blocks have no layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The Source column names what was simulated: the extracted core with the other blocks as schematics, the model, or the logic.
+The figures below come from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision fb69749 with an empty HOME (SIGNOFF PASS for both configurations, see CPU time below), unless a row names another run. Every transistor run simulates the extracted core (xco_core with the fine control's varactors, capacitance only) with the schematic netlists of the header, the tank model, the buffer, the bias, the fine control's converter, the divider and the PDK's code drivers. signoff labels such rows "on the schematic", because those blocks have no layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The fine control is at mid-range (256) in every bench but its own. The Source column names what was simulated: the extracted core with the other blocks as schematics, the model, or the logic.
 
 | Figure | Condition | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
 | Minimum start-up supply (mV) | worst of codes 0, 32, 63 | 53.7 | 52.0 | 71.2 | at most 75 | extracted core |
-| Sigma of the minimum supply (mV) | 30 mismatch samples, code 32 | 0.14 | | | at most 4 | extracted core |
-| Start-up time (us) | 150 mV step, worst code | 0.018 | 0.210 | 0.059 | at most 1 | extracted core |
-| Frequency settling after the rail step (us) | 150 mV, within 0.1 %, worst code | 0.66 | 0.79 | 0.52 | at most 2 (own row) | extracted core |
-| Frequency settling after en (us) | 150 mV present, within 0.1 %, worst code | 0.63 | 0.72 | 0.48 | at most 2 (own row) | extracted core |
-| In-band frequency (MHz) | 150 mV, code nearest 403.5 MHz | 403.45 (code 28) | 403.28 (code 28) | 403.20 (code 24) | 402 to 405 | extracted core |
-| Frequency at code 0 (MHz) | 150 mV | 427.10 | 432.39 | 419.41 | at least 424 at tt | extracted core |
-| Frequency at code 32 (MHz) | 150 mV, 1.6 us record | 400.42 | 399.61 | 398.39 | | extracted core |
-| Frequency at code 63 (MHz) | 150 mV | 379.53 | 374.82 | 381.34 | at most 382 at tt | extracted core |
-| Largest step (MHz) | 150 mV | 1.14 | 1.35 | 0.97 | at most 1.5 | extracted core |
-| Smallest fall (MHz) | 150 mV | 0.56 | 0.68 | 0.46 | at least 0 | extracted core |
-| Buffer output (mV peak diff) | 150 mV, worst code | 714 | 761 | 661 | at least 200 | extracted core, with tank_ctrl |
-| Buffer output (mV peak diff) | 100 mV, worst of codes 0 and 63 (and 32 at tt) | 566 | 579 | 500 | at least 200 | extracted core, with tank_ctrl |
-| Tank swing (mV peak diff) | 150 mV, code 32 | 331 | 312 | 350 | | extracted core, with tank_ctrl |
-| Total power (mW) | 150 mV, code 32 | 0.658 | | | at most 1.3 | extracted core, with tank_ctrl |
+| Sigma of the minimum supply (mV) | 30 mismatch samples, code 32 | 0.15 | | | at most 4 | extracted core |
+| Start-up time (us) | 150 mV step, worst code | 0.018 | 0.208 | 0.058 | at most 1 | extracted core |
+| Frequency settling after the rail step (us) | 150 mV, within 0.1 %, worst code | 0.66 | 0.77 | 0.49 | at most 2 (own row) | extracted core |
+| Frequency settling after en (us) | 150 mV present, within 0.1 %, worst code | 0.63 | 0.72 | 0.49 | at most 2 (own row) | extracted core |
+| In-band frequency (MHz) | 150 mV, code nearest 403.5 MHz | 403.40 (code 28) | 403.54 (code 28) | 403.55 (code 23) | 402 to 405 | extracted core |
+| Frequency at code 0 (MHz) | 150 mV | 427.07 | 432.74 | 419.06 | at least 424 at tt | extracted core |
+| Frequency at code 32 (MHz) | 150 mV, 1.5 us record | 400.37 | 399.86 | 398.07 | | extracted core |
+| Frequency at code 63 (MHz) | 150 mV | 379.48 | 375.01 | 381.05 | at most 382 at tt | extracted core |
+| Largest step (MHz) | 150 mV | 1.14 | 1.34 | 0.97 | at most 1.5 | extracted core |
+| Smallest fall (MHz) | 150 mV | 0.57 | 0.68 | 0.46 | at least 0 | extracted core |
+| Buffer output (mV peak diff) | 150 mV, worst code | 716 | 764 | 661 | at least 200 | extracted core, with tank_ctrl |
+| Buffer output (mV peak diff) | 100 mV, worst of codes 0 and 63 (and 32 at tt) | 566 | 578 | 499 | at least 200 | extracted core, with tank_ctrl |
+| Tank swing (mV peak diff) | 150 mV, code 32 | 332 | 313 | 349 | | extracted core, with tank_ctrl |
+| Total power (mW) | 150 mV, code 32 | 0.754 | | | at most 1.3 | extracted core, with tank_ctrl |
 | Model frequency error (%) | 150 mV, worst of codes 0, 32, 63 | 0.24 | 0.32 | 0.24 | at most 1 | model against extracted core |
-| Phase noise at 200 kHz (dBc/Hz) | 200 mV, code 32, estimate | -102.1 | | | -100 (stretch) | extracted core |
-| Output imbalance (%) | 30 mismatch samples, code 32 | 1.21 worst | | | 2 (stretch) | extracted core, with tank_ctrl |
-| Supply current with en low (uA) | from vdd, beyond the 10 uA reference | 0.0005 | 0.00001 | 0.053 | at most 1 (own row) | extracted core |
-| Core rail current with en low (nA) | 150 mV | 0.20 | 0.008 | 6.7 | at most 100 (own row) | extracted core |
+| Phase noise at 200 kHz (dBc/Hz) | 200 mV, code 32, estimate | -102.1 | -104.0 | -99.2 | -100 at tt (stretch) | extracted core |
+| Output imbalance (%) | 30 mismatch samples, code 32 | 1.20 worst | | | 2 (stretch) | extracted core, with tank_ctrl |
+| Supply current with en low (uA) | from vdd, beyond the 10 uA reference | 0.0022 | 0.0007 | 0.138 | at most 1 (own row) | extracted core |
+| Core rail current with en low (nA) | 150 mV | 0.20 | 0.005 | 6.7 | at most 100 (own row) | extracted core |
 
-The buffer output, tank swing, power and imbalance come from the lo bench, whose code and en come from tank_ctrl's gate-level netlist. The frequency at codes 0 and 63 comes from the trim bench, and at code 32 from the model bench's comparison runs, whose final windows are flat within 27 ppm and agree with 4 us records within 11 ppm (doc/model_check.md, revision 25a94d2 for the circuit). The figures of the two rows with mismatch samples vary the extracted core instance by instance (see Mismatch).
+The buffer output, tank swing, power and imbalance come from the lo bench, whose code and en come from tank_ctrl's gate-level netlist. The frequency at codes 0 and 63 comes from the trim bench, and at code 32 from the model bench's comparison runs. The phase noise at ss_cold and ff_hot comes from `make pnoise-corners` at revision 4c00e66, whose circuit and pnoise bench are those of fb69749, and its tt figure equals CI's. The stretch row gives phase noise at tt alone, and ff_hot misses -100 dBc/Hz by 0.8 dB, because its noise current density is 10.1 pA/sqrt(Hz) against 6.8 at tt. The figures of the two rows with mismatch samples vary the extracted core instance by instance (see Mismatch). Trapezoidal integration reads a frequency low by about (2 pi f h)^2 / 12, which is 850 ppm at the 40 ps step of the trim and model benches. The lo and frequency-settling benches run at 80 ps and read 0.25 % below the same runs at 40 ps (doc/solver_check.md), which no row of theirs sees.
+
+### Fine control
+
+The fine-step bench runs at codes 0, 32 and 63 at 150 mV. The minimum supply with the fine control at either end comes from the vmin_fine bench, which is the vmin bench with the fine pins held at 0 or 511. The model's figures come from the model bench, fitted from block runs of the fixture at each corner and never from the whole circuit.
+
+| Figure | Condition | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Fine range (MHz) | codes 0 / 32 / 63 | 3.60 / 3.24 / 2.98 | 3.98 / 3.47 / 3.12 | 2.66 / 2.37 / 2.17 | at least 2.0 (own row) |
+| Largest fine step (kHz) | worst of codes 0, 32, 63 | 9.16 | 12.62 | 7.81 | at most 20 (own row) |
+| Smallest fine step (kHz) | worst of codes 0, 32, 63 | 1.26 | 0.36 | 1.48 | at least 0 (own row) |
+| Minimum supply, fine 0 / 511 (mV) | worst of codes 0 and 63 | 53.7 / 54.3 | 52.0 / 50.8 | 71.2 / 74.2 | at most 75 (own row) |
+| Model's fine range (MHz) | smallest of codes 0, 32, 63 | 2.98 | 2.88 | 2.29 | |
+| Model's largest fine step (kHz) | worst of codes 0, 32, 63 | 9.64 | 12.64 | 8.27 | |
+| Model's smallest fine step (kHz) | worst of codes 0, 32, 63 | 1.58 | 0.45 | 1.61 | |
+
+The largest steps fall between codes 96 and 160 of the lower half, at code 255 and at code 510, and the smallest at code 20 or 21, and at ff_hot at code 231. With the fine code stepped across its largest carries (255 to 256 both ways, 127 to 128) at ss_cold and ff_hot, the frequency 1.6 us after the step is within 1.2 kHz of the same code held from start-up (doc/fine_memory.md, revision fe6d037), so no node keeps a memory of the fine code. The plateaus of the fine-step bench drift by up to 20 kHz over their 100 ns windows. The comparison of the bench's steps with held codes and doubled plateaus (`make fine-check`) and the step linearity under mismatch (`make fine-mismatch`) were not run on this revision.
 
 ### Divider
 
