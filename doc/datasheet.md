@@ -142,21 +142,21 @@ The largest steps fall between codes 96 and 160 of the lower half, at code 255 a
 
 ### Divider
 
-The figures below come from `signoff sim` runs of the lo, divider, power_blocks and disabled benches on the sources of revision 366c9ad, which adds the divider. The lo bench runs the extracted core with tank_ctrl. The divider bench runs lo_bias, lo_buffer and the divider alone, with the tank nodes driven through 1 kOhm a side by a differential sine of 180 mV peak that grows from nothing over 40 ns, which is below the smallest tank swing of the lo bench at a 100 mV rail (183 mV, ss_cold, code 63). lo_div drives a sky130_fd_sc_hd__clkbuf_1 and 20 fF of wire in every bench.
+The figures below come from the CI run of revision fb69749. The lo bench runs the extracted core with tank_ctrl. The divider bench runs lo_bias, lo_buffer and the divider alone, with the tank nodes driven through 1 kOhm a side by a differential sine of 180 mV peak that grows from nothing over 40 ns, which is below the smallest tank swing of the lo bench at a 100 mV rail (183 mV, ss_cold, code 63). lo_div drives a sky130_fd_sc_hd__clkbuf_1 and 20 fF of wire in every bench.
 
 | Figure | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | lo_div edges missing or extra | whole circuit, codes 0 and 63, 100 and 150 mV | 0 | 0 | 0 | 0 (own row) |
-| lo_div duty cycle (%) | whole circuit, codes 0 and 63, 100 and 150 mV | 50.88 to 50.99 | 51.27 to 51.47 | 50.64 to 50.71 | 40 to 60 (own row) |
+| lo_div duty cycle (%) | whole circuit, codes 0 and 63, 100 and 150 mV | 50.91 to 51.03 | 51.33 to 51.54 | 50.70 to 50.75 | 40 to 60 (own row) |
 | lo_div edges missing or extra | divider bench, 360 and 450 MHz | 0 | 0 | 0 | 0 (own row) |
 | lo_div duty cycle (%) | divider bench, 360 and 450 MHz | 50.81 to 51.02 | 51.21 to 51.51 | 50.58 to 50.72 | 40 to 60 (own row) |
 | Input capacitance a side (fF) | divider bench, larger side, 360 and 450 MHz | 1.23 | 1.13 | 1.33 | at most 15 (own row) |
 | Buffer output at the divider (mV peak diff) | divider bench, 360 / 450 MHz | 531 / 491 | 580 / 530 | 477 / 447 | |
 | Divider power (mW) | 150 mV, code 32 | 0.083 | | | at most 0.15 (own row) |
-| lo_div with en low (mV) | 150 mV | 0.0006 | 0.00001 | 0.042 | at most 100 (own row) |
-| Supply current with en low (uA) | from vdd, beyond the 10 uA reference | 0.0019 | 0.0002 | 0.132 | at most 1 (own row) |
+| lo_div with en low (mV) | 150 mV | 0.0012 | 0.0008 | 0.043 | at most 100 (own row) |
+| Supply current with en low (uA) | from vdd, beyond the 10 uA reference | 0.0022 | 0.0007 | 0.138 | at most 1 (own row) |
 
-The edge count runs from the first LO cycle whose amplitude exceeds 200 mV peak differential, the smallest buffer output that the specification allows, to the end of the record. From there every interval between rising lo_div edges must span 4 LO cycles, to the nearest cycle. The first lo_div edge must follow within 5 cycles and the end of the record must lie within 4.5 cycles of the last edge (`scripts/lo_figures.py`). In the lo bench the check starts 0.13 to 0.28 us into the record and covers 494 to 615 LO cycles. With a steady drive at 450 MHz in runs of the divider bench outside the project, lo_div gave an edge every 4 LO cycles down to 105 mV peak differential at ss_cold, 77 mV at tt and 71 mV at ff_hot, and none or a wrong ratio at 82, 61 and 57 mV. The input capacitance is the fundamental of the current into each input pin over the LO's fundamental voltage there, over whole cycles of the last 100 ns. The duty cycle is that of the period farthest from 50 % in the last 200 ns (lo bench) or 100 ns (divider bench). At ss_cold, code 0 and 150 mV it reads 51.463 and 51.465 % in the two halves of the lo bench's final window, and 51.461 % in the last 200 ns of a 3.2 us record of the same run outside CI, which has no slip over its 1284 LO cycles.
+The edge count runs from the first LO cycle whose amplitude exceeds 200 mV peak differential, the smallest buffer output that the specification allows, to the end of the record. From there every interval between rising lo_div edges must span 4 LO cycles, to the nearest cycle. The first lo_div edge must follow within 5 cycles and the end of the record must lie within 4.5 cycles of the last edge (`scripts/lo_figures.py`). In the lo bench the check starts 0.13 to 0.28 us into the record and covers 419 to 530 LO cycles. With a steady drive at 450 MHz in runs of the divider bench outside the project, lo_div gave an edge every 4 LO cycles down to 105 mV peak differential at ss_cold, 77 mV at tt and 71 mV at ff_hot, and none or a wrong ratio at 82, 61 and 57 mV. The input capacitance is the fundamental of the current into each input pin over the LO's fundamental voltage there, over whole cycles of the last 100 ns. The duty cycle is that of the period farthest from 50 % in the last 200 ns (lo bench) or 100 ns (divider bench). At ss_cold, code 0 and 150 mV it reads 51.463 and 51.465 % in the two halves of the lo bench's final window, and 51.461 % in the last 200 ns of a 3.2 us record of the same run outside CI, which has no slip over its 1284 LO cycles.
 
 With the divider's second flop clocked from sq instead of clk (the planted fault divider_wrong_phase), the second flop samples the first half a cycle after it and lo_div comes out at LO / 2, except at ss_cold and 450 MHz, where sq's slow edges make it divide by 5. The divider bench then counts 24 to 59 slips, at every corner and frequency.
 
