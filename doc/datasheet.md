@@ -156,7 +156,7 @@ The figures below come from the CI run of revision fb69749. The lo bench runs th
 | lo_div with en low (mV) | 150 mV | 0.0012 | 0.0008 | 0.043 | at most 100 (own row) |
 | Supply current with en low (uA) | from vdd, beyond the 10 uA reference | 0.0022 | 0.0007 | 0.138 | at most 1 (own row) |
 
-The edge count runs from the first LO cycle whose amplitude exceeds 200 mV peak differential, the smallest buffer output that the specification allows, to the end of the record. From there every interval between rising lo_div edges must span 4 LO cycles, to the nearest cycle. The first lo_div edge must follow within 5 cycles and the end of the record must lie within 4.5 cycles of the last edge (`scripts/lo_figures.py`). In the lo bench the check starts 0.13 to 0.28 us into the record and covers 419 to 530 LO cycles. With a steady drive at 450 MHz in runs of the divider bench outside the project, lo_div gave an edge every 4 LO cycles down to 105 mV peak differential at ss_cold, 77 mV at tt and 71 mV at ff_hot, and none or a wrong ratio at 82, 61 and 57 mV. The input capacitance is the fundamental of the current into each input pin over the LO's fundamental voltage there, over whole cycles of the last 100 ns. The duty cycle is that of the period farthest from 50 % in the last 200 ns (lo bench) or 100 ns (divider bench). At ss_cold, code 0 and 150 mV it reads 51.463 and 51.465 % in the two halves of the lo bench's final window, and 51.461 % in the last 200 ns of a 3.2 us record of the same run outside CI, which has no slip over its 1284 LO cycles.
+The edge count runs from the first LO cycle whose amplitude exceeds 200 mV peak differential, the smallest buffer output that the specification allows, to the end of the record. From there every interval between rising lo_div edges must span 4 LO cycles, to the nearest cycle. The first lo_div edge must follow within 5 cycles and the end of the record must lie within 4.5 cycles of the last edge (`scripts/lo_figures.py`). In the lo bench the check starts 0.13 to 0.28 us into the record and covers 419 to 530 LO cycles. With a steady drive at 450 MHz in runs of the divider bench outside the project, lo_div gave an edge every 4 LO cycles down to 105 mV peak differential at ss_cold, 77 mV at tt and 71 mV at ff_hot, and none or a wrong ratio at 82, 61 and 57 mV. The input capacitance is the fundamental of the current into each input pin over the LO's fundamental voltage there, over whole cycles of the last 100 ns. The duty cycle is that of the period farthest from 50 % in the last 200 ns (lo bench) or 100 ns (divider bench). At ss_cold, code 0 and 150 mV it read 51.463 and 51.465 % in the two halves of the lo bench's final window at revision 366c9ad (40 ps step), and 51.461 % in the last 200 ns of a 3.2 us record of the same run outside CI, which has no slip over its 1284 LO cycles.
 
 With the divider's second flop clocked from sq instead of clk (the planted fault divider_wrong_phase), the second flop samples the first half a cycle after it and lo_div comes out at LO / 2, except at ss_cold and 450 MHz, where sq's slow edges make it divide by 5. The divider bench then counts 24 to 59 slips, at every corner and frequency.
 
