@@ -23,43 +23,45 @@ gentle-tank is a 402 to 405 MHz local oscillator for the MICS transceiver of a m
 
 ## Results
 
-All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision 692260e (SIGNOFF PASS for both configurations, wall time 1666 s). Every transistor row simulates the drawn core from its capacitance-only extraction, with the schematics of the header, the tank model, the buffer, the bias and the PDK's code drivers, which are not drawn. The lo bench, which gives the buffer output, the power and the imbalance, drives code and en through tank_ctrl's gate-level netlist. Worst corner of tt, ss_cold and ff_hot unless a corner is named. The datasheet (`doc/datasheet.md`) gives every corner, the crossings of the ranges and the bank under mismatch.
+All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` made on a clean clone of revision fb69749 with an empty HOME (SIGNOFF PASS for both configurations). Every transistor row simulates the drawn core, with the fine control's varactors, from its capacitance-only extraction, with the schematics of the header, the tank model, the buffer, the bias, the fine control's converter, the divider and the PDK's code drivers, which are not drawn. The lo bench, which gives the buffer output, the power, the imbalance and lo_div, drives code and en through tank_ctrl's gate-level netlist. Worst corner of tt, ss_cold and ff_hot unless a corner is named. The datasheet (`doc/datasheet.md`) gives every corner, the crossings of the ranges and the bank under mismatch.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | Minimum start-up supply | at most 75 mV | 71.2 mV | ff_hot, code 63 | extracted core |
-| Sigma of the minimum supply | at most 4 mV | 0.14 mV | tt, code 32, 30 samples | extracted core |
-| Start-up to 10 % of final | at most 1 us | 0.210 us | ss_cold, code 0 | extracted core |
-| Frequency within 0.1 % after the rail step (own row) | at most 2 us | 0.79 us | ss_cold, code 63 | extracted core |
+| Sigma of the minimum supply | at most 4 mV | 0.15 mV | tt, code 32, 30 samples | extracted core |
+| Start-up to 10 % of final | at most 1 us | 0.208 us | ss_cold, code 0 | extracted core |
+| Frequency within 0.1 % after the rail step (own row) | at most 2 us | 0.77 us | ss_cold, code 32 | extracted core |
 | Frequency within 0.1 % after en (own row) | at most 2 us | 0.72 us | ss_cold, code 0 | extracted core |
-| In-band frequency at 150 mV | 402 to 405 MHz | 403.20 to 403.45 MHz | all corners | extracted core |
-| Frequency at code 0 | at least 424 MHz | 427.10 MHz | tt | extracted core |
-| Frequency at code 63 | at most 382 MHz | 379.53 MHz | tt | extracted core |
-| Largest trim step | at most 1.5 MHz | 1.35 MHz | ss_cold | extracted core |
+| In-band frequency at 150 mV | 402 to 405 MHz | 403.40 to 403.55 MHz | all corners | extracted core |
+| Frequency at code 0 | at least 424 MHz | 427.07 MHz | tt | extracted core |
+| Frequency at code 63 | at most 382 MHz | 379.48 MHz | tt | extracted core |
+| Largest trim step | at most 1.5 MHz | 1.34 MHz | ss_cold | extracted core |
 | Smallest trim fall | at least 0 MHz | 0.46 MHz | ff_hot | extracted core |
 | Buffer output at 150 mV | at least 200 mV | 661 mV | ff_hot, code 0 | extracted core, with tank_ctrl |
-| Whole circuit at 100 mV, code 32 | at least 200 mV | 574 mV | tt | extracted core, with tank_ctrl |
-| Whole circuit at 100 mV, codes 0 and 63 | at least 200 mV | 500 mV | ff_hot, code 0 | extracted core, with tank_ctrl |
-| Total power | at most 1.3 mW | 0.658 mW | tt, code 32 | extracted core, with tank_ctrl |
-| Model frequency against transistors | at most 1 % | 0.32 % | ss_cold, code 32 | model against extracted core |
+| Whole circuit at 100 mV, code 32 | at least 200 mV | 573 mV | tt | extracted core, with tank_ctrl |
+| Whole circuit at 100 mV, codes 0 and 63 | at least 200 mV | 499 mV | ff_hot, code 0 | extracted core, with tank_ctrl |
+| Total power | at most 1.3 mW | 0.754 mW | tt, code 32 | extracted core, with tank_ctrl |
+| Model frequency against transistors | at most 1 % | 0.32 % | ss_cold | model against extracted core |
 | Logic bench, failed checks | 0 | 0 | Icarus and Verilator | RTL with the model |
 | Reset test, unknown outputs | 0 | 0 | Icarus | RTL |
 | Setup slack, slow and fast corners, 5 % derate | at least 0 ns | 23.72 ns | slow | routed logic |
 | Hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.103 ns | fast | routed logic |
 | Routing and antenna violations | 0 | 0 | | routed logic |
-| Supply current with en low, beyond the reference (own row) | at most 1 uA | 0.053 uA | ff_hot | extracted core |
+| Supply current with en low, beyond the reference (own row) | at most 1 uA | 0.138 uA | ff_hot | extracted core |
 | Core rail current with en low (own row) | at most 100 nA | 6.7 nA | ff_hot | extracted core |
 | Phase noise at 200 kHz (stretch) | -100 dBc/Hz | -102.1 dBc/Hz, estimate | tt, 200 mV | extracted core |
-| Output imbalance under mismatch (stretch) | 2 % | 1.21 % | tt, 30 samples | extracted core, with tank_ctrl |
+| Output imbalance under mismatch (stretch) | 2 % | 1.20 % | tt, 30 samples | extracted core, with tank_ctrl |
 | lo_div edges missing or extra, whole circuit (own row) | 0 | 0 | all corners, codes 0 and 63, 100 and 150 mV | extracted core, with tank_ctrl |
-| lo_div duty cycle, whole circuit (own row) | 40 to 60 % | 51.47 % | ss_cold, code 0, 150 mV | extracted core, with tank_ctrl |
+| lo_div duty cycle, whole circuit (own row) | 40 to 60 % | 51.54 % | ss_cold, code 0, 150 mV | extracted core, with tank_ctrl |
 | lo_div edges missing or extra, divider behind the bias and buffer (own row) | 0 | 0 | all corners, 360 and 450 MHz | schematic |
 | lo_div duty cycle, divider behind the bias and buffer (own row) | 40 to 60 % | 51.51 % | ss_cold, 450 MHz | schematic |
 | Divider input capacitance a side (own row) | at most 15 fF | 1.33 fF | ff_hot, 450 MHz | schematic |
 | Divider power (own row) | at most 0.15 mW | 0.083 mW | tt, code 32 | extracted core |
-| lo_div with en low (own row) | at most 100 mV | 0.042 mV | ff_hot | extracted core |
-
-The divider rows come from `signoff sim` runs of the lo, divider, power_blocks and disabled benches on revision 366c9ad, which adds the divider, not from a CI run. In those runs the divider moves three rows above: the total power is 0.741 mW at tt, the supply current with en low 0.132 uA at ff_hot, and the smallest output of the whole circuit at 100 mV is 571.9 mV at code 32 (tt) and 498.7 mV over codes 0 and 63 (ff_hot, code 0). The planted divider fault (second flop clocked from the wrong phase) fails the divider bench's edge row at every corner in a `signoff sim` run of the patched sources, and its [[fault]] entry has not yet run in a whole `signoff run`. The datasheet's Divider section gives every corner.
+| lo_div with en low (own row) | at most 100 mV | 0.043 mV | ff_hot | extracted core |
+| Fine range (own row) | at least 2.0 MHz | 2.17 MHz | ff_hot, code 63 | extracted core |
+| Largest fine step (own row) | at most 20 kHz | 12.62 kHz | ss_cold, code 0 | extracted core |
+| Smallest fine step (own row) | at least 0 kHz | 0.36 kHz | ss_cold, code 63 | extracted core |
+| Minimum supply, fine control at either end (own row) | at most 75 mV | 74.2 mV | ff_hot, code 63, fine 511 | extracted core |
 
 signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, the fine control's converter and decoder, which are not drawn yet (its varactors are drawn in the core), and a note on the labels that signoff prints. The table predates the fine control; its own figures, and the rows above rerun with it at mid-range, are in the datasheet.
 
