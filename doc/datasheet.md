@@ -239,6 +239,45 @@ The tightest ends of the band are code 63 with ss devices and resistors and capa
 
 `make trim-mismatch` runs the trim bench at tt and 150 mV on the extracted core, once without mismatch and in 14 fixed-seed samples (doc/trim_mismatch.md, revision fd4854a for the circuit). The largest step was 1.136 MHz without mismatch and at most 1.178 MHz in the samples, and the smallest fall at least 0.557 MHz, so every sample stays monotonic and within 1.5 MHz. In the extraction every unit cell, plate and transistor finger of the core is an instance of its own with its own draw, so the units of a bank vary against each other, and so do the fingers of the pair. Outside the core, the header's decoupling is one instance with ten copies (m), which share one draw, and each multi-finger device of the buffer and the bias draws once as a whole. The extraction's wiring capacitance and the tank model do not vary, and no sample varies process, supply or temperature.
 
+## CPU time of CI
+
+`.ci/run` on a clean clone of revision fb69749 with an empty HOME took 18,020 s of CPU time (user plus system, children included) and 3,239 s of wall time on 8 cores, against the budget of 11,500 s. The budget is not met. The steps are timed by `.ci/run` itself. The benches are split by `make bench-time RUNS="build/signoff/gentle_tank build/signoff/xco_core"` on that clone. It gives the model and logic benches' own processor time, and for every ngspice run its wall time from its run.log.cmd to its run.log. The model bench runs three ngspice processes at once in each of its three corners, so the machine carried more runs than cores during part of the run, and the wall times of the ngspice runs (18,242 s) exceed the processor time left to them in the step (17,743 s less 4,242 s of the model and logic benches, 13,501 s). The last column scales those wall times by that ratio, 0.74, and takes the model and logic benches as measured.
+
+| Step or bench | Runs | Budget, CPU s | Measured, s | CPU, s |
+|---|---|---|---|---|
+| unit tests | | | 211 CPU | 211 |
+| drawing, logic netlist | | | 18 CPU | 18 |
+| xco_core: DRC, LVS, extraction, core_vmin, its fault | 3 | | 43 CPU | 43 |
+| ctrl_flow, ctrl_sim | 2 | | 116 CPU | 116 |
+| subtotal of the steps that are not transistor benches | | 900 | | 388 |
+| lo, with the 30 imbalance samples | 46 | 3,400 | 5,225 wall | 3,867 |
+| trim | 3 | 2,100 | 5,326 wall | 3,942 |
+| fsettle_rail, fsettle_en | 18 | 1,300 | 2,195 wall | 1,625 |
+| vmin, with the 30 sigma samples | 39 | 1,400 | 1,342 wall | 993 |
+| startup, acm, disabled, power_blocks, pnoise | 17 | | 1,043 wall | 772 |
+| model | 3 | | 2,161 CPU | 2,161 |
+| subtotal of startup, model, acm, disabled, power, pnoise | 20 | 1,100 | | 2,933 |
+| faults (cc_own_drain, divider_wrong_phase, model_code_bits_swapped, ready_counter_short) | 19 | 500 | 423 wall, 1,965 CPU | 2,278 |
+| divider, fine_step, vmin_fine | 27 | 800 | 2,686 wall | 1,988 |
+| installs, the shell and signoff's own tools | | | | 6 |
+| total | | 11,500 | | 18,020 |
+
+The model bench (720 s a corner) and its fault (642 s a corner) stand for 4,087 s of the measured seconds, trim for 1,775 s a corner, and the fine-step bench for 240 s a run, two thirds of it the dc sweep of 512 codes, in which every point falls back to gmin stepping.
+
+The levers and what they moved:
+
+| Lever | Benches | Effect |
+|---|---|---|
+| KLU for every transient deck, never for .noise | all transients | in place before the fine control and the divider |
+| Record lengths from flat final windows (lo 1.4 us, start-up 1.2 us, frequency settling 2 us with a 600 ns final window, trim's first code 1.6 us, model comparisons 1.5 us) | lo, startup, fsettle, trim, model | shown in doc/trim_check.md and doc/model_check.md |
+| Searched vmin sweep (8 mV then halving) and an 80 ps confirming transient | vmin, vmin_fine, acm | in place before the fine control and the divider |
+| Device bypass | lo, startup, fsettle, vmin, pnoise, power_blocks, disabled, fine_step | 15 to 17 % (pnoise, 40 ps both), 35 to 37 % with the fine-step bench's 80 ps (doc/solver_check.md) |
+| 80 ps maximum step where no row reads an absolute frequency | lo, fsettle, power_blocks | 44 to 59 % with bypass against 40 ps without (doc/solver_check.md) |
+| Device bypass rejected | trim, model | moved the trim frequencies by up to 0.18 MHz (doc/failures.md) |
+| Saving only the nodes a measure reads | all transients | every deck saves only its measured nodes |
+
+Between the CI run of revision 51e9694, which first carried the fine control and the divider (22,580 s of CPU, 3,136 s of wall time), and this one, bypass and the 80 ps steps took 4,560 s off. The fine control and the divider make every whole-circuit transient about twice as slow as before them (doc/failures.md), and the fine-step, vmin_fine and divider benches and the divider's fault take 2,056 s. Within the budget, the remaining room would have to come from the trim bench, which keeps a 40 ps step and no bypass for its absolute frequencies, and from the model bench and its fault, which run the same fit at every corner.
+
 ## Measurement methods
 
 The methods below are those of the benches as they are now. The figures of this datasheet come from the CI runs that each names, whose start-up, frequency-settling, lo, trim and model records were longer (2, 3, 1.6, 14.8 and 1.6 us), with a 25 ps step in the confirming transient of vmin and the default sparse solver. `doc/trim_check.md` and `doc/model_check.md` compare the present records with longer ones.
