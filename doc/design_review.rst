@@ -90,7 +90,7 @@ The plan was reviewed against the specification before design work began. The re
    * - R15
      - CI took 18,220 s of CPU time on 8 cores, over 150 minutes on a machine of 2 cores.
      - serious
-     - ``.ci/run`` prints the CPU time (user plus system) of every step and of the whole run. The transients use KLU, those whose rows read no absolute frequency use device bypass, the benches that read no frequency or only a frequency against its own final value run at 80 ps, and the records are as short as their flat final windows allow (doc/solver_check.md, doc/trim_check.md). @@R15@@
+     - ``.ci/run`` prints the CPU time (user plus system) of every step and of the whole run. The transients use KLU, those whose rows read no absolute frequency use device bypass, the benches that read no frequency or only a frequency against its own final value run at 80 ps, and the records are as short as their flat final windows allow (doc/solver_check.md, doc/trim_check.md). On a clean clone of revision fb69749 CI took 18,020 s of CPU time and 3,239 s of wall time on 8 cores, against 22,580 s before bypass and the 80 ps steps. The budget of 11,500 s is not met, because the fine control and the divider made every whole-circuit transient about twice as slow, and it stays in ``signoff/pending``.
      - ``.ci/run`` on a clean clone, its printed CPU time, and the CPU table of the datasheet
    * - R16
      - Documents carried first-cut figures, hand products and records from uncommitted work trees.
@@ -106,6 +106,6 @@ The plan was reviewed against the specification before design work began. The re
      - The CI budget had no line for the steps that are not benches (drawing, DRC, LVS, extraction, synthesis, the flow, the logic and model builds, the unit tests), and every drawn block adds checks and parasitics to every transient.
      - serious
      - Those steps are timed on their own lines by ``.ci/run``, and the datasheet's CPU table gives each step and bench of one CI run against the budget.
-     - ``.ci/run``'s printed CPU time against the budget table (@@L5@@)
+     - ``.ci/run``'s printed CPU time against the budget table (388 s for the steps that are not transistor benches, against the 900 s line)
 
 One finding was not accepted: that ready rises 2 us after en even over a core that does not oscillate. ready is a start-up timer, as for crystal oscillators, and start-up above the minimum supply is what the vdd_min row guarantees at every corner. An amplitude detector would load the tank. tank_ctrl's bench (ctrl_sim) checks that ready rises exactly 48 cycles after en, and that the real-number model is running and within 0.1 % of its final frequency by then. The datasheet states the limitation.
