@@ -63,7 +63,7 @@ All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` m
 | Smallest fine step (own row) | at least 0 kHz | 0.36 kHz | ss_cold, code 63 | extracted core |
 | Minimum supply, fine control at either end (own row) | at most 75 mV | 74.2 mV | ff_hot, code 63, fine 511 | extracted core |
 
-signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, the fine control's converter and decoder, which are not drawn yet (its varactors are drawn in the core), and a note on the labels that signoff prints. The table predates the fine control; its own figures, and the rows above rerun with it at mid-range, are in the datasheet.
+signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short), the divider (second stage clocked from the wrong phase) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, the fine control's converter and decoder, which are not drawn yet (its varactors are drawn in the core), CI's CPU time, which is over its budget, and a note on the labels that signoff prints.
 
 ## Commands
 
