@@ -308,5 +308,5 @@ The ACM estimate (`scripts/acm_vmin.py`, bench `acm`) reads n = 1 + gmbs/gm, g_m
 - The buffer tails are 150 uA a side, not the 250 uA of the plan, because more current gave no more gain into the 100 fF load. The tail cascode has 0.23 V at ss_cold, below the plan's 0.35 V.
 - The extraction is of capacitance only, and the straps' resistance is the top level's 0.2 Ohm a side. The tank is a lumped model of the project's own, because the PDK has no inductor.
 - The divider's flops are dynamic. With en high and no LO, as while the core rail is below the minimum supply, clk rests low and q1 and q2 hold whatever level leakage gives them (1.08 V at ss_cold, 1.72 V at tt and 1.98 V at ff_hot in 5 us runs of the divider bench without drive, outside the project), lo_div stays low, and the divider draws 15 to 64 uA, mostly in its comparator. These runs had no mismatch.
-- With no LO, lo_p equals lo_n and the divider's comparator rests with sq only about 0.3 V above the clock inverter's threshold at tt (1.13 V). In one of the vmin bench's 30 mismatch samples at tt it rests on the threshold (0.85 V), with clk and both flops mid-rail, so the divider's rest state is not defined under mismatch, and the whole circuit's operating point falls back to ngspice's transient op there (doc/failures.md). A larger built-in offset of the comparator, well below the 200 mV of the div rows, is the fix and is not yet made.
+- With no LO, lo_p equals lo_n and the divider's comparator rests with sq only about 0.3 V above the clock inverter's threshold at tt (1.13 V). In one of the vmin bench's 30 mismatch samples at tt it rested on the threshold (0.85 V) at revision 51e9694, with clk and both flops mid-rail, so the divider's rest state is not defined under mismatch, and the whole circuit's operating point fell back to ngspice's transient op there (doc/failures.md). No run of the CI run of revision fb69749 fell back. A larger built-in offset of the comparator, well below the 200 mV of the div rows, is the fix and is not yet made.
 - ready is a timer. It rises 2 us after en whether or not the core oscillates, which it does whenever the rail is above the minimum supply.

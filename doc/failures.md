@@ -108,7 +108,7 @@ With the searched vmin sweep (coarse AC grid, then 1 MHz around the crossing), t
 
 ## Operating points of the whole circuit in the transient fallback
 
-In 2 of the 30 mismatch samples of the vmin bench at tt, code 32, the operating points of the sweep failed Newton, both gmin steppings and source stepping, and ngspice fell back to its transient op. In a run of the whole configuration on a loaded machine one of them ran 212 s and the other did not finish within signoff's 30 minutes, against about 35 to 90 s for the others. Runs of that sample's deck outside the project converged at once when the buffer's and the divider's internal nodes were set near their solution, or without the fine control's varactors. With no LO, lo_p equals lo_n and the divider's comparator rests at sq = 1.13 V at tt, only about 0.3 V above its clock inverter's threshold, and at 0.85 V, on the threshold, in that sample, where clk and both flops sit mid-rail. Every other operating point of the circuit also needs dynamic gmin stepping (0.1 to 0.3 s a point), which the runs traced to lo_bias with the rest of the circuit enabled. The vmin bench may now run an hour. A divider that rests firmly with clk low under mismatch is the fix, and it is not yet made (Limitations in the datasheet).
+At revision 51e9694, in 2 of the 30 mismatch samples of the vmin bench at tt, code 32, the operating points of the sweep failed Newton, both gmin steppings and source stepping, and ngspice fell back to its transient op. In a run of the whole configuration on a loaded machine one of them ran 212 s and the other did not finish within signoff's 30 minutes, against about 35 to 90 s for the others. Runs of that sample's deck outside the project converged at once when the buffer's and the divider's internal nodes were set near their solution, or without the fine control's varactors. With no LO, lo_p equals lo_n and the divider's comparator rests at sq = 1.13 V at tt, only about 0.3 V above its clock inverter's threshold, and at 0.85 V, on the threshold, in that sample, where clk and both flops sit mid-rail. Every other operating point of the circuit also needs dynamic gmin stepping (0.1 to 0.3 s a point), which the runs traced to lo_bias with the rest of the circuit enabled. With the varactors drawn in the core, no run of the CI run of revision fb69749 fell back, and the vmin bench may now run an hour in case one does. A divider that rests firmly with clk low under mismatch is the fix, and it is not yet made (Limitations in the datasheet).
 
 ## CI over its CPU budget with the fine control and the divider
 
