@@ -107,5 +107,10 @@ The plan was reviewed against the specification before design work began. The re
      - serious
      - Those steps are timed on their own lines by ``.ci/run``, and the datasheet's CPU table gives each step and bench of one CI run against the budget.
      - ``.ci/run``'s printed CPU time against the budget table (388 s for the steps that are not transistor benches, against the 900 s line)
+   * - D1
+     - With its trim code held, the LO leaves the band at 100 mV, 0 C or 70 C, unstated in the datasheet.
+     - minor
+     - Stated under Limitations and in the README.
+     - Crossings table (0 and 70 C)
 
 One finding was not accepted: that ready rises 2 us after en even over a core that does not oscillate. ready is a start-up timer, as for crystal oscillators, and start-up above the minimum supply is what the vdd_min row guarantees at every corner. An amplitude detector would load the tank. tank_ctrl's bench (ctrl_sim) checks that ready rises exactly 48 cycles after en, and that the real-number model is running and within 0.1 % of its final frequency by then. The datasheet states the limitation.

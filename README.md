@@ -32,7 +32,7 @@ All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` m
 | Start-up to 10 % of final | at most 1 us | 0.208 us | ss_cold, code 0 | extracted core |
 | Frequency within 0.1 % after the rail step (own row) | at most 2 us | 0.77 us | ss_cold, code 32 | extracted core |
 | Frequency within 0.1 % after en (own row) | at most 2 us | 0.72 us | ss_cold, code 0 | extracted core |
-| In-band frequency at 150 mV | 402 to 405 MHz | 403.40 to 403.55 MHz | all corners | extracted core |
+| In-band frequency at 150 mV | 402 to 405 MHz | 403.40 to 403.55 MHz | all corners, each code only at the rail and temperature where it was chosen | extracted core |
 | Frequency at code 0 | at least 424 MHz | 427.07 MHz | tt | extracted core |
 | Frequency at code 63 | at most 382 MHz | 379.48 MHz | tt | extracted core |
 | Largest trim step | at most 1.5 MHz | 1.34 MHz | ss_cold | extracted core |
@@ -50,7 +50,7 @@ All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` m
 | Supply current with en low, beyond the reference (own row) | at most 1 uA | 0.138 uA | ff_hot | extracted core |
 | Core rail current with en low (own row) | at most 100 nA | 6.7 nA | ff_hot | extracted core |
 | Phase noise at 200 kHz (stretch) | -100 dBc/Hz | -102.1 dBc/Hz, estimate | tt, 200 mV | extracted core |
-| Output imbalance under mismatch (stretch) | 2 % | 1.20 % | tt, 30 samples | extracted core, with tank_ctrl |
+| Output imbalance under mismatch (stretch, pending) | 2 % | 1.20 % | tt, 30 samples, lo bench | extracted core, with tank_ctrl |
 | lo_div edges missing or extra, whole circuit (own row) | 0 | 0 | all corners, codes 0 and 63, 100 and 150 mV | extracted core, with tank_ctrl |
 | lo_div duty cycle, whole circuit (own row) | 40 to 60 % | 51.54 % | ss_cold, code 0, 150 mV | extracted core, with tank_ctrl |
 | lo_div edges missing or extra, divider behind the bias and buffer (own row) | 0 | 0 | all corners, 360 and 450 MHz | schematic |
@@ -63,7 +63,7 @@ All figures are from the `signoff run signoff/gentle_tank.toml` that `.ci/run` m
 | Smallest fine step (own row) | at least 0 kHz | 0.36 kHz | ss_cold, code 63 | extracted core |
 | Minimum supply, fine control at either end (own row) | at most 75 mV | 74.2 mV | ff_hot, code 63, fine 511 | extracted core |
 
-signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short), the divider (second stage clocked from the wrong phase) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, the fine control's converter and decoder, which are not drawn yet (its varactors are drawn in the core), CI's CPU time, which is over its budget, and a note on the labels that signoff prints.
+signoff prints the transistor rows as met "on the schematic", because the blocks other than the core have no layout (see `signoff/pending`). `signoff run signoff/xco_core.toml` signs the drawn core off (DRC, LVS, extraction, the core's own minimum supply with the tank model, and the open-via fault, which LVS catches). The planted faults in the circuit (coupling capacitor on its own drain), the top level (code bits 4 and 5 swapped), the logic (ready counter one bit short), the divider (second stage clocked from the wrong phase) and the layout (drain vias left out) are each caught by their row. `signoff/pending` keeps the open branches' memory of the previous code, which three attempts did not remove, the imbalance row, which reads a bench of its own that is not built yet, the fine control's converter and decoder, which are not drawn yet (its varactors are drawn in the core), CI's CPU time, which is over its budget, and a note on the labels that signoff prints.
 
 ## Commands
 

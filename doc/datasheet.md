@@ -118,11 +118,11 @@ The figures below come from the `signoff run signoff/gentle_tank.toml` that `.ci
 | Total power (mW) | 150 mV, code 32 | 0.754 | | | at most 1.3 | extracted core, with tank_ctrl |
 | Model frequency error (%) | 150 mV, worst of codes 0, 32, 63 | 0.24 | 0.32 | 0.24 | at most 1 | model against extracted core |
 | Phase noise at 200 kHz (dBc/Hz) | 200 mV, code 32, estimate | -102.1 | -104.0 | -99.2 | -100 at tt (stretch) | extracted core |
-| Output imbalance (%) | 30 mismatch samples, code 32 | 1.20 worst | | | 2 (stretch) | extracted core, with tank_ctrl |
+| Output imbalance (%) | 30 mismatch samples, code 32, lo bench | 1.20 worst | | | 2 (stretch), pending | extracted core, with tank_ctrl |
 | Supply current with en low (uA) | from vdd, beyond the 10 uA reference | 0.0022 | 0.0007 | 0.138 | at most 1 (own row) | extracted core |
 | Core rail current with en low (nA) | 150 mV | 0.20 | 0.005 | 6.7 | at most 100 (own row) | extracted core |
 
-The buffer output, tank swing, power and imbalance come from the lo bench, whose code and en come from tank_ctrl's gate-level netlist. The frequency at codes 0 and 63 comes from the trim bench, and at code 32 from the model bench's comparison runs. The phase noise at ss_cold and ff_hot comes from `make pnoise-corners` at revision 4c00e66, whose circuit and pnoise bench are those of fb69749, and its tt figure equals CI's. The stretch row gives phase noise at tt alone, and ff_hot misses -100 dBc/Hz by 0.8 dB, because its noise current density is 10.1 pA/sqrt(Hz) against 6.8 at tt. The figures of the two rows with mismatch samples vary the extracted core instance by instance (see Mismatch). Trapezoidal integration reads a frequency low by about (2 pi f h)^2 / 12, which is 850 ppm at the 40 ps step of the trim and model benches. The lo and frequency-settling benches run at 80 ps and read 0.25 % below the same runs at 40 ps (doc/solver_check.md), which no row of theirs sees.
+The buffer output, tank swing, power and imbalance come from the lo bench, whose code and en come from tank_ctrl's gate-level netlist. The specification's imbalance row reads a bench of its own, named imbalance, which is not built yet, so CI runs neither that row nor the lo bench's 30 mismatch samples, and the row stands in `signoff/pending` with the lo bench's figure above as its best. The frequency at codes 0 and 63 comes from the trim bench, and at code 32 from the model bench's comparison runs. The phase noise at ss_cold and ff_hot comes from `make pnoise-corners` at revision 4c00e66, whose circuit and pnoise bench are those of fb69749, and its tt figure equals CI's. The stretch row gives phase noise at tt alone, and ff_hot misses -100 dBc/Hz by 0.8 dB, because its noise current density is 10.1 pA/sqrt(Hz) against 6.8 at tt. The figures of the two rows with mismatch samples vary the extracted core instance by instance (see Mismatch). Trapezoidal integration reads a frequency low by about (2 pi f h)^2 / 12, which is 850 ppm at the 40 ps step of the trim and model benches. The lo and frequency-settling benches run at 80 ps and read 0.25 % below the same runs at 40 ps (doc/solver_check.md), which no row of theirs sees.
 
 ### Fine control
 
@@ -305,6 +305,7 @@ The ACM estimate (`scripts/acm_vmin.py`, bench `acm`) reads n = 1 + gmbs/gm, g_m
 ## Limitations
 
 - The open branches keep the charge that their switches push onto the bottom plates as they open, until leakage restores it. A code reached by a step that opens many branches therefore reads low until then: code 32 after code 31 reads 0.198 MHz low at ss_cold and 0.221 MHz low at ff_hot in the trim bench against code 32 held from start-up, and a record stepped once from code 31 still reads 0.201 and 0.122 MHz low 4 us after the step (doc/trim_check.md, revision 7c67d7f). Pull-up devices and slower code edges did not remove it (doc/failures.md), and it is listed in `signoff/pending`. The model leaves it out.
+- A trim code keeps the frequency in band only at the core rail and temperature at which it was chosen. With the code held, the frequency leaves the band within the 100 to 200 mV rail range (it falls below 402 MHz at 100 mV at tt) and within 0 to 70 C, so the code must be chosen again when either moves. The frequency lock that will do this is not built yet. At tt the code nearest 403.5 MHz is 28 at 27 C (Performance), and 32 at 0 C and 21 at 70 C (Crossings).
 - The buffer tails are 150 uA a side, not the 250 uA of the plan, because more current gave no more gain into the 100 fF load. The tail cascode has 0.23 V at ss_cold, below the plan's 0.35 V.
 - The extraction is of capacitance only, and the straps' resistance is the top level's 0.2 Ohm a side. The tank is a lumped model of the project's own, because the PDK has no inductor.
 - The divider's flops are dynamic. With en high and no LO, as while the core rail is below the minimum supply, clk rests low and q1 and q2 hold whatever level leakage gives them (1.08 V at ss_cold, 1.72 V at tt and 1.98 V at ff_hot in 5 us runs of the divider bench without drive, outside the project), lo_div stays low, and the divider draws 15 to 64 uA, mostly in its comparator. These runs had no mismatch.
